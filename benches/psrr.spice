@@ -1,0 +1,34 @@
+* hopnap supply rejection at 100 Hz
+.include ../spice/hopnap.spice
+
+* supply, with the AC stimulus
+vsup vsup 0 dc {vdd} ac 1
+rsup vsup vdd 10
+
+* enable
+ven ven 0 {vdd}
+ren ven en 1k
+
+* macro and load
+x1 vdd 0 en vref hopnap
+xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* The loop has a dead state at zero current, and ngspice falls back to a
+* transient operating point without notice, so the solve is started from the
+* running state and given more iterations.
+.nodeset v(x1.xstartup.sn)=0 v(x1.xstartup.sd)={vdd} v(x1.vref_hold)=0
+.option itl1=500 itl2=500
+
+.control
+set num_threads=1
+save vsup vref
+
+op
+let vref_op = v(vref)
+echo "vref_v = $&vref_op"
+
+ac dec 10 1 1meg
+let psrr = -db(v(vref) / v(vsup))
+meas ac psrr_db find psrr at=100
+.endc
+.end

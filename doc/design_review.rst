@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and who reported only faults that they could show with a failing case. A second reading of the plan and the specification added two cases on start-up. Every finding below was accepted, and the table gives the fix as built, the test or run that covers it, and its status on the first whole circuit at schematic level.
+
+A status of "met" names a row of ``signoff/hopnap.toml`` that the last whole ``signoff run`` judged, with its worst figure over the three corners. "Shown" names a run made once, outside CI, whose result is quoted. "Not built" means that the part which carries the test does not exist yet, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 22 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Status
+   * - 1
+     - MR with its gate on the K pair's common gate sits in weak inversion, so the loop sets no I0 at all.
+     - high
+     - MB, a diode of six 20 um units (W/L = 1/200) on its own mirror leg, drives MR's gate. MR is three 20 um units at W = 0.5 um. I0 is 15.1 nA at typical, 12.5 nA at slow_cold and 19.3 nA at fast_hot.
+     - awake_current, wakeup_time and the VREF rows at every corner. The printed I0 against the formula comes with the model.
+     - met (82.7 nA awake at typical, 1.8 V); I0 against the formula not built
+   * - 2
+     - A pfet diode, a cascode and an nfet diode in one branch need 1.34 to 1.55 V at slow_cold against 1.295 V of VDDA.
+     - high
+     - Each branch holds one diode at most. M2's drain has an svt nfet cascode under the pfet diode, the M1 and MB legs are cascoded pfet outputs, the cascode gate comes from a weak pfet diode (W/L = 1/19) over a half-size copy of M1, and the mirror units are W/L = 10.
+     - saturation_margin_mirror, saturation_margin_cascode and saturation_margin_sink at slow_cold and 1.3 V, and line and psrr at slow_cold.
+     - met (41, 169 and 20 mV of margin over 4 Vt)
+   * - 3
+     - VREF is the difference of MS and MF, not MD and MF, and MF's threshold is taken at VSB = VREF.
+     - medium
+     - MS and MF share VG and are sized as the threshold pair (MS 28 um2, MF four 20 um2 units). The layout's interleave and the model's in-place fit of MF's threshold come later.
+     - vref_sigma_over_mean now, model_agreement and the extracted rows later.
+     - mismatch met (sigma over mean 0.9% at typical); model and layout not built
+   * - 4
+     - A 5 us EN-low pulse between two clock edges restarts the macro but not the timer, so READY comes 25 to 175 us early.
+     - high
+     - EN low, like RST_N low, clears the synchroniser, the counter and READY asynchronously.
+     - rewake_ready_margin at every corner. The short pulse in the timer's own bench comes with that bench.
+     - met (466 us of margin at slow_cold); timer bench not built
+   * - 5
+     - With EN tied high at power-up the timer's flops start unknown and can assert READY at the first edge.
+     - medium
+     - RST_N clears the timer as EN does. The startup bench releases RST_N at the end of the supply ramp.
+     - The reset test in Icarus, and READY's margin printed by the startup bench.
+     - READY follows VREF in every startup run; reset test not built
+   * - 6
+     - A DC or AC bench could settle on the dead loop, and a startup bench that takes its band from its own tail reads a flat, dead VREF as settled.
+     - medium
+     - A static pull-down on the sense node (an off nfet, W/L = 4). The current bench starts asleep. Every DC and AC bench sets a low nodeset on the sense node, raises the iteration limits and prints vref_v. The startup bench takes its band from a second instance of the macro woken from sleep in the same deck.
+     - startup_supply_ramp and startup_vref at both ramps and every corner, and vref_v of every bench that starts awake.
+     - met; a copy with the kick disabled fails both rows at every corner and both ramps (shown)
+   * - 7
+     - With the pfet gates clamped to VSS every leg turns fully on at wake, VREF overshoots by about 25 mV, and MS pulls it back at I0 over C_L for about 12 ms.
+     - high
+     - The pfet gate nodes are clamped to VDDA while HOLD_N is low, which lasts 0.1 to 0.6 us after EN rises. The kick is 50 nA to 0.3 uA. VREF is held at VSS until the delay node SD has charged from its own mirror leg, 14 to 18 us after the sense node rises, so VREF rises from below.
+     - wakeup_time and wake_overshoot at every corner.
+     - met (74 us at slow_cold, overshoot at most 0.06%)
+   * - 8
+     - A long MF alone leaves line sensitivity near 2.6 %/V, because the lvt pdiblc2 sets a subthreshold Early voltage near 5 V, and M2's drain follows VDD.
+     - high
+     - An lvt nfet cascode on MF's drain and an svt nfet cascode on M2's drain, both gated from NB.
+     - line_sensitivity and psrr_100hz at every corner, and both stretch rows.
+     - met (0.14 %/V and 75 dB at worst, both stretch rows met)
+   * - 9
+     - Nine flip-flops on VDD leak 17 to 32 nA at 70 C, over the 10 nA sleep limit, and a d_cosim timer draws no current in a bench.
+     - high
+     - The timer is placed in the always-on digital domain (VCCD). The sleep row is the current of VDD alone.
+     - sleep_current at every corner and at 0, 27 and 70 C. The flow's power figure against VCCD comes with the flow.
+     - met (13 pA at fast_hot, 70 C); flow not built
+   * - 10
+     - A minimum nfet clamp on VREF or VG leaks 0.15 to 0.3 nA at 70 C and adds 30 to 90 ppm/C at the hot end.
+     - low
+     - The VG clamp and both VREF clamps are two nfets of L = 1 um in series.
+     - temperature_coefficient at fast_hot.
+     - met (43 ppm/C at fast_hot)
+   * - 11
+     - Leaving one unit out of M2 moves VREF by 1 to 3.5 mV, inside every limit, so the model's planted fault would fail nothing.
+     - medium
+     - The model's fault builds MF with half its units, which moves the TC null far enough to fail temperature_coefficient.
+     - That fault's own entry.
+     - not built (comes with the model)
+   * - 12
+     - The stock sky130hd flow can't run CORNERS = slow fast as installed, and no platform applies a derate.
+     - medium
+     - The flow script will export SLOW_LIB_FILES and FAST_LIB_FILES, and the SDC will set a 5% derate.
+     - timer_setup_slack, timer_hold_slack and timer_routing.
+     - not built
+   * - 13
+     - At wake the clamps hold every nfet gate at VSS, and a kick into the K pair's gate alone leaves MR off, so the loop would have to grow from leakage.
+     - high
+     - A second kick pfet pair injects into MB's gate.
+     - wakeup_time, startup_supply_ramp and startup_vref at every corner. A copy without the second kick stayed dead at typical and slow_cold, after both the fast EN edge and a 1 ms ramp (shown).
+     - met
+   * - 14
+     - A startup bench that centres its band on its own tail passes a loop that never starts, and no row holds the start-up VREF.
+     - medium
+     - The band is centred on a reference instance woken from sleep in the same deck, and startup_vref holds the ramped VREF to the VREF window of every corner.
+     - startup_supply_ramp and startup_vref.
+     - met

@@ -1,0 +1,90 @@
+# hopnap
+
+hopnap is a nanopower voltage-reference hard macro for SKY130 (sky130A). It is an all-subthreshold threshold-difference reference: a self-biased loop makes a bias current I0 of about 15 nA, and an output branch turns it into VREF, the difference between the gate-source voltages of an nfet_01v8 (MS) and an nfet_01v8_lvt (MF) that carry the same current. VREF is about 118 mV and drives a 5 pF load. The macro runs from one 1.3 to 1.8 V rail over 0 to 70 C, draws about 83 nA awake and a few pA asleep, and sleeps while EN is low. A small ready timer in SystemVerilog, placed in the chip's always-on digital domain, tells the system when VREF is good.
+
+```
+ VDD ──┬──────────────────────────────────────────────────────────┐
+   ref_power ── VDDA (switched) ──┬─────────────┬────────────────┤
+   EN ─► inverter ─► SLEEP, HOLD_N, HOLD ───────┼──► clamps in every block
+                          ref_startup ──► ref_current ──► ref_output ──► VREF ──┬── 5 pF
+                          (kick, sense,   (M1 M2 MR MB,    (MD MS MF,           │
+                           VREF release)   pfet mirror)     cascodes)          VSS
+ VCCD: CLK32K, EN, RST_N, CYCLES[4:0] ──► ready_timer (RTL) ──► READY
+```
+
+## Results
+
+The table below is `build/signoff/hopnap/spec/table.md` from `signoff run signoff/hopnap.toml` on this tree (verdict SIGNOFF OPEN). Every figure comes from the schematic: the blocks are simulated as hand-written transistor netlists with junction areas and estimated wire loads, at the corners typical (tt, 1.55 V, 27 C), slow_cold (ss, 1.3 V, 0 C) and fast_hot (ff, 1.8 V, 70 C). No figure comes from an extracted layout or from the model yet, because neither is built. Rows that the specification states on the extracted core are met on the schematic only.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VREF settled after enable, typical corner | at least 0.1, at most 0.4 | 0.11781 | V | typical | 0.11781 | 0.11781 | met on the schematic |
+| VREF settled after enable, every corner | at least 0.08, at most 0.45 | 0.11409 | V | slow_cold | 0.11409 | 0.12194 | met on the schematic |
+| TC by box method, 0 to 70 C, extracted | at most 250 | 42.806 | ppm/C | fast_hot | 11.154 | 42.806 | met on the schematic |
+| Line sensitivity, 1.3 to 1.8 V at 27 C, extracted | at most 1.5 | 0.12954 | %/V | slow_cold temp=27 | 0.10508 | 0.12954 | met on the schematic |
+| PSRR at 100 Hz, at 1.3 V and 1.8 V, extracted | at least 40 | 75.081 | dB | slow_cold vdd=1.8 | 75.081 | 78.566 | met on the schematic |
+| VREF sigma over mean before trim, under mismatch | at most 0.02 | 0.0093374 |  | typical, sigma/mean of 30 samples | 0.0091064 | 0.0093374 | met on the schematic |
+| Awake supply current, typical, 1.8 V, 27 C, transistors | at most 200 | 82.723 | nA | typical temp=27 vdd=1.8 | 82.723 | 82.723 | met on the schematic |
+| Sleep supply current, every corner and at 70 C, transistors | at most 10 | 0.013014 | nA | fast_hot temp=70 | 0.0052197 | 0.013014 | met on the schematic |
+| Enable to VREF within 0.5% of its settled value, 5 pF load, transistors | at most 500 | 74.117 | us | slow_cold | 49.86 | 74.117 | met on the schematic |
+| READY at its default count rises after VREF is within 0.5% | at least 0 | 460.2 | us | slow_cold | 460.2 | 484.46 | met on the schematic |
+| Supply ramp of 1 us and 1 ms, end of ramp to VREF within 0.5%, transistors | at most 500 | 74.305 | us | slow_cold t_ramp=1e-06 | 0 | 74.305 | met on the schematic |
+| Model against transistors, VREF at 0, 27 and 70 C, worst error | at most 1 |  | mV |  |  |  | not measured |
+| Ready timer, self-checking bench against its model | at most 0 |  |  |  |  |  | not measured |
+| Ready timer, reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured |
+| Ready timer, worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Ready timer, worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Ready timer, routing violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Stretch: PSRR at 100 Hz, at 1.3 V and 1.8 V | at least 55 | 75.081 | dB | slow_cold vdd=1.8 | 75.081 | 78.566 | met on the schematic (stretch) |
+| Stretch: line sensitivity, 1.3 to 1.8 V at 27 C | at most 0.5 | 0.12954 | %/V | slow_cold temp=27 | 0.10508 | 0.12954 | met on the schematic (stretch) |
+| Overshoot of VREF above its settled value at wake | at most 0.5 | 0.041415 | % | fast_hot | 0.012183 | 0.041415 | met on the schematic |
+| READY after VREF is within 0.5%, after a 5 us EN-low pulse | at least 0 | 464.2 | us | slow_cold | 464.2 | 485.46 | met on the schematic |
+| VREF after a supply ramp, within the VREF window of every corner | at least 0.08, at most 0.45 | 0.11409 | V | slow_cold t_ramp=1e-06 | 0.11409 | 0.12194 | met on the schematic |
+| Worst VSD minus 4 Vt of the pfet mirror units, 1.3 V | at least 0 | 41.28 | mV | slow_cold | 41.28 | 41.28 | met on the schematic |
+| Worst VDS minus 4 Vt of the pfet and nfet cascodes, 1.3 V | at least 0 | 168.66 | mV | slow_cold | 168.66 | 168.66 | met on the schematic |
+| Worst VDS minus 4 Vt of the nfet sinks (M2, MS, MF and the bias sink), 1.3 V | at least 0 | 19.938 | mV | slow_cold | 19.938 | 19.938 | met on the schematic |
+
+The rows not measured stand in `signoff/pending`, with every part of the specification that is not built yet (the drawn core, the model, the timer's bench and flow, three of the four planted faults, the datasheet and the trim).
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| VDD | supply | | 1.3 to 1.8 V |
+| VSS | ground | | |
+| EN | input | VDD | High is awake, low is asleep |
+| VREF | output | VDD | Reference voltage, 0 V while asleep, drives up to 5 pF |
+| CLK32K | input | VCCD | 32.768 kHz clock of the timer |
+| RST_N | input | VCCD | Power-on reset, low until VCCD and VDD are valid |
+| CYCLES[4:0] | input | VCCD | Periods from EN to READY, strapped to 17 by default |
+| READY | output | VCCD | High from CYCLES periods after EN rises until EN falls |
+
+RST_N must be released only once both VDD and VCCD are valid.
+
+## Commands
+
+```
+make        # builds the timer for d_cosim and runs the wake bench at typical
+make test   # the project's tests, then signoff run on each configuration in signoff/
+```
+
+`make` prints VREF (vref_v), the settle time after EN (t_settle_us) and READY's margin over it (ready_margin_us). `make test` is the test command that CI (`.ci/run`) calls. It runs the netlist rule check (`tools/netlist_rules.py`) and its pytest tests, and then `signoff run` whole, which runs every bench at every corner, the fixed-seed mismatch run and the planted fault.
+
+## Tools
+
+- `signoff`, the sign-off command installed on the machine, is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. This tree ends SIGNOFF OPEN, since the items in `signoff/pending` are not done.
+- ngspice 45 with XSPICE and d_cosim, including its Icarus bridge (`ivlng`).
+- Icarus Verilog 13 (`iverilog`, `vvp`).
+- The sky130A PDK under `$PDK_ROOT`.
+- Python 3.11 with pytest, GNU make and patch. `.ci/run` installs the last three from the package registries.
+
+## Layout of the tree
+
+| Path | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block, and `hopnap.spice`, which only connects them |
+| `rtl/` | `ready_timer.sv` |
+| `benches/` | plain ngspice decks, one a bench |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tools/`, `tests/` | the netlist rule check, its tests and test inputs, and the planted faults |
+| `doc/` | the design review table and the notes on design failures |

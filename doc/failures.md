@@ -1,0 +1,45 @@
+# Design failures
+
+Each failure below was met in simulation while the first cut was built. The runs are plain ngspice runs on the kit's models at the named corner unless a bench is named.
+
+## The loop settled at 0.13 nA
+
+With MR as five 20 um units (W/L = 1/200) and MB as six (W/L = 1/240), the current reference settled at 0.13 nA at typical, with NB at 0.44 V. MB was in weak inversion there, and MR with it, so the two tracked each other and the loop had no firm operating point (the plan's first finding, met again through sizing). A sweep of the MB and MR pair alone, with a current forced into MB and MR's drain held at Vt ln K, showed that MR must be about 1.5 times weaker than in the first cut for the pair to balance near 15 nA.
+
+Fix: MR became three units (L = 60 um). That gave 22 nA at typical, so MB was widened from 0.5 to 0.6 um, which set I0 to 15.1 nA at typical, 12.5 nA at slow_cold and 19.3 nA at fast_hot.
+
+## The kick was off before the loop could start
+
+In the first wake transient the macro stayed dead at typical. When VDDA stepped up, the start-up sense node SN followed it to 1.25 V, because the gates of the four long kick pfets couple SN to their n-well at VDDA. The kick devices were then off, and the static pull-down of a few pA could not bring SN back within the run.
+
+Fix: the clamps on SN and on the delay node SD now release on HOLD, a new complement of HOLD_N in ref_power, which falls 0.1 to 0.6 us after EN rises. VDDA is up by then, so nothing couples SN any more, and the pull-down holds it low until the sensing leg lifts it.
+
+## VREF overshot by 0.47%
+
+With kick pfets of two 10 um units in series, the loop was kicked with about 0.5 uA at typical and NB rose to 1.24 V. VREF's hold was released only 6 us after SN rose, while I0 was still recovering from the kick with a time constant of about 20 us. VREF peaked 0.47% above its settled value, against the project's own 0.5% limit.
+
+Fix: the kick pfets became two 20 um units in series (50 nA at slow_cold to 0.3 uA at fast_hot), and the delay leg became a half-width mirror unit into a 0.5 pF pfet MOS capacitor, which releases VREF 14 to 18 us after SN. The overshoot in the wake bench is now 0.017 to 0.056% over the three corners.
+
+## The DC operating point fell into a wrong state
+
+The first DC sweeps at slow_cold and typical had points where VREF read 3 uV or 67 mV. At slow_cold the operating point itself did not converge (dynamic gmin, true gmin and source stepping all failed), and ngspice carried on from a half-settled state with 0.35 uA of supply current.
+
+Fix: the DC and AC benches raise the iteration limits (itl1 and itl2 of 500) and set nodesets that put SN low and SD high, so the operating point is the live one. Each of these benches prints vref_v from its operating point.
+
+## TC of 340 ppm/C
+
+With MS and MD at W = 2 um and MF at four times their size, VREF rose by 45 uV/C at typical, a box TC of 340 ppm/C (316 at slow_cold, 360 at fast_hot). The size ratio of MF to MS set too large a PTAT term. A sweep of the MS and MD width over 2.4 to 5 um put the null near 2.8 um.
+
+Fix: MS and MD are W = 2.8 um, L = 10 um. The tc bench gives 12.5, 38 and 43 ppm/C at typical, slow_cold and fast_hot.
+
+## The timer counted every clock edge twice
+
+With the clock's adc_bridge at in_low = 0.6 V and in_high = 1.2 V and a 2 ns maximum step, READY rose after 8.5 periods in place of 17. The bridge's output is unknown between the two thresholds, and Icarus takes both 0 to X and X to 1 as rising edges. At the default time step the step jumped over the 10 ns edge, so the fault did not show.
+
+Fix: every input bridge switches at a single threshold (0.9 V on CLK32K and RST_N, 0.65 V on EN).
+
+## Slow supply ramps started late at slow_cold
+
+With EN tied to VDD, the startup bench at slow_cold settled 413 us after the end of a 1 ms ramp, 603 us after a 2 ms ramp and not within 700 us after a 5 ms ramp, with READY ahead of VREF. HOLD falls early in a ramp, when VDD is near 0.8 V. From then on SN was held only by its pull-down of a few pA, and the kick pfets' gates coupled it up with VDDA, about 0.78 V below it, so the kick stayed near threshold while the loop current was under 1 nA. The delay capacitor, a pfet tied to VDDA, carried SD up the same way, so VREF was released at the end of the ramp whether the loop ran or not.
+
+Fix: the kick pfets now hang on KP, driven through two small inverters from SN, so their gate capacitance sits on a node that an inverter holds at a rail. SN has 50 fF to VSS and rises by a tenth of the ramp at most. The delay capacitor is an nfet to VSS. The startup bench at every corner now gives 0 us after 1 ms and 5 ms ramps (VREF is inside the band by the end of the ramp) and 50 to 74 us after a 1 us ramp.
