@@ -32,13 +32,13 @@ A status of "met" names a row of ``signoff/hopnap.toml`` that the last whole ``s
      - medium
      - MS and MF share VG and are sized as the threshold pair (MS 28 um2, MF four 20 um2 units). The layout's interleave and the model's in-place fit of MF's threshold come later.
      - vref_sigma_over_mean now, model_agreement and the extracted rows later.
-     - mismatch met (sigma over mean 0.9% at typical); model and layout not built
+     - mismatch met (sigma over mean 0.93% at worst); model and layout not built
    * - 4
      - A 5 us EN-low pulse between two clock edges restarts the macro but not the timer, so READY comes 25 to 175 us early.
      - high
      - EN low, like RST_N low, clears the synchroniser, the counter and READY asynchronously.
      - rewake_ready_margin at every corner. The short pulse in the timer's own bench comes with that bench.
-     - met (466 us of margin at slow_cold); timer bench not built
+     - met (464 us of margin at slow_cold); timer bench not built
    * - 5
      - With EN tied high at power-up the timer's flops start unknown and can assert READY at the first edge.
      - medium
@@ -54,15 +54,15 @@ A status of "met" names a row of ``signoff/hopnap.toml`` that the last whole ``s
    * - 7
      - With the pfet gates clamped to VSS every leg turns fully on at wake, VREF overshoots by about 25 mV, and MS pulls it back at I0 over C_L for about 12 ms.
      - high
-     - The pfet gate nodes are clamped to VDDA while HOLD_N is low, which lasts 0.1 to 0.6 us after EN rises. The kick is 50 nA to 0.3 uA. VREF is held at VSS until the delay node SD has charged from its own mirror leg, 14 to 18 us after the sense node rises, so VREF rises from below.
+     - The pfet gate nodes are clamped to VDDA while HOLD_N is low, which lasts 0.1 to 0.6 us after EN rises. The kick is 50 nA to 0.3 uA. VREF is held at VSS until the delay node SD has charged from its own mirror leg, 20 to 23 us after the sense node rises, so VREF rises from below.
      - wakeup_time and wake_overshoot at every corner.
-     - met (74 us at slow_cold, overshoot at most 0.06%)
+     - met (74 us at slow_cold, overshoot at most 0.041%)
    * - 8
      - A long MF alone leaves line sensitivity near 2.6 %/V, because the lvt pdiblc2 sets a subthreshold Early voltage near 5 V, and M2's drain follows VDD.
      - high
      - An lvt nfet cascode on MF's drain and an svt nfet cascode on M2's drain, both gated from NB.
      - line_sensitivity and psrr_100hz at every corner, and both stretch rows.
-     - met (0.14 %/V and 75 dB at worst, both stretch rows met)
+     - met (0.13 %/V and 75 dB at worst, both stretch rows met)
    * - 9
      - Nine flip-flops on VDD leak 17 to 32 nA at 70 C, over the 10 nA sleep limit, and a d_cosim timer draws no current in a bench.
      - high

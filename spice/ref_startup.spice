@@ -16,8 +16,8 @@ XPDN SN VSS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8
 
 * SN capacitor and kick drivers
 * The kick pfets' gates couple to VDDA, so they hang on KP, which an inverter
-* holds at a rail, and not on SN. Next to 50 fF to VSS, SN then rises by only
-* a tenth of a slow VDDA ramp.
+* holds at a rail, and not on SN. With about 50 fF to VSS, SN then stays low
+* on a slow VDDA ramp until the sensing leg lifts it.
 XCS  VSS SN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XI1P KN SN VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XI1N KN SN VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -35,7 +35,8 @@ XSUB2 NB KP KB   VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd
 
 * release delay, a half-width mirror unit at I0/4 into an nfet MOS capacitor
 * The capacitor goes to VSS, so SD does not ride up with a slow VDDA ramp and
-* release VREF before the loop runs.
+* release VREF before the loop runs. At wake SD crosses the inverter's
+* threshold 20 to 23 us after SN.
 XPL  SD NP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 XCD  VSS SD VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 

@@ -18,7 +18,7 @@ Fix: the clamps on SN and on the delay node SD now release on HOLD, a new comple
 
 With kick pfets of two 10 um units in series, the loop was kicked with about 0.5 uA at typical and NB rose to 1.24 V. VREF's hold was released only 6 us after SN rose, while I0 was still recovering from the kick with a time constant of about 20 us. VREF peaked 0.47% above its settled value, against the project's own 0.5% limit.
 
-Fix: the kick pfets became two 20 um units in series (50 nA at slow_cold to 0.3 uA at fast_hot), and the delay leg became a half-width mirror unit into a 0.5 pF pfet MOS capacitor, which releases VREF 14 to 18 us after SN. The overshoot in the wake bench is now 0.017 to 0.056% over the three corners.
+Fix: the kick pfets became two 20 um units in series (50 nA at slow_cold to 0.3 uA at fast_hot), and the delay leg became a half-width mirror unit into a MOS capacitor, which releases VREF 14 to 18 us after SN (20 to 23 us since the capacitor moved to VSS, as described below). The overshoot in the wake bench is now 0.012 to 0.041% over the three corners.
 
 ## The DC operating point fell into a wrong state
 
