@@ -32,21 +32,7 @@ vrst vrst 0 pwl(0 0 {t_end} 0 {t_end + 10n} {vccd})
 rrst vrst rst_n 1k
 
 * ready timer
-* Each bridge threshold is single-valued, because a hysteresis gap makes
-* Icarus see every clock edge twice.
-.model bridge_vccd adc_bridge in_low=0.9 in_high=0.9
-.model bridge_en adc_bridge in_low=0.65 in_high=0.65
-aclk [clk32k rst_n] [clk32k_d rst_n_d] bridge_vccd
-aen [en] [en_d] bridge_en
-.model tie_high d_pullup
-.model tie_low d_pulldown
-ahigh one tie_high
-alow zero tie_low
-* CYCLES = 17, bits MSB first after the other inputs
-.model timer d_cosim simulation="ivlng" sim_args=["$ROOT/build/ready_timer.vvp"]
-atimer [clk32k_d en_d rst_n_d one zero zero zero one] [ready_d] timer
-.model bridge_out dac_bridge out_low=0 out_high=1.8
-aready [ready_d] [ready] bridge_out
+.include ready_timer.inc
 
 .control
 set num_threads=1
