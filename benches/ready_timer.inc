@@ -1,4 +1,5 @@
 * ready timer through d_cosim, CYCLES = 17, on nodes clk32k, rst_n, en and ready
+* The including deck defines the digital supply as the parameter vccd.
 
 * Each bridge switches at one threshold. A gap between in_low and in_high gives
 * X while an edge is in flight, and Icarus then counts every clock edge twice.
@@ -16,5 +17,5 @@ alow zero tie_low
 * ivlng takes inputs in port order, then outputs, vectors MSB first
 .model timer d_cosim simulation="ivlng" sim_args=["$ROOT/build/ready_timer.vvp"]
 atimer [clk32k_d en_d rst_n_d one zero zero zero one] [ready_d] timer
-.model bridge_out dac_bridge out_low=0 out_high=1.8
+.model bridge_out dac_bridge out_low=0 out_high={vccd}
 aready [ready_d] [ready] bridge_out
