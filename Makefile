@@ -6,12 +6,13 @@ IVERILOG ?= iverilog
 YOSYS    ?= yosys
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+PYTHON_EXE ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := spice/hopnap.spice spice/ref_power.spice spice/ref_current.spice \
             spice/ref_startup.spice spice/ref_output.spice
 
-.PHONY: all rtl wake rules test signoff synth clean
+.PHONY: all rtl wake rules layout crossings test signoff synth clean
 
 # default: the timer, then one wake run at typical
 all: wake
@@ -26,14 +27,22 @@ wake: rtl
 	$(SIGNOFF) sim signoff/hopnap.toml wake --corner typical
 
 rules:
-	$(PYTHON) tools/netlist_rules.py $(NETLISTS)
+	$(PYTHON) tools/netlist_rules.py --drawn ref_current,ref_output $(NETLISTS)
+
+# ref_current and ref_output GDS, drawn with the klayout module
+layout:
+	$(PYTHON_EXE) layout/hopnap_core.py $(BUILD)/gds
+
+# short benches at the crossings of supply, temperature and process, outside CI
+crossings: rtl
+	$(PYTHON) tools/crossings.py
 
 # project tests, then the whole sign-off of every configuration
 test: rtl rules
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

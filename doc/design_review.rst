@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and who reported only faults that they could show with a failing case. A second reading of the plan and the specification added two cases on start-up. Every finding below was accepted, and the table gives the fix as built, the test or run that covers it, and its status on the first whole circuit at schematic level.
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and who reported only faults that they could show with a failing case. A second reading of the plan and the specification added two cases on start-up, and a reading of the layout plan and the first circuit, with runs at the crossings of the specification's ranges, added findings 15 to 20. Every finding below was accepted, and the table gives the fix as built, the test or run that covers it, and its status.
 
-A status of "met" names a row of ``signoff/hopnap.toml`` that the last whole ``signoff run`` judged, with its worst figure over the three corners. "Shown" names a run made once, outside CI, whose result is quoted. "Not built" means that the part which carries the test does not exist yet, and the item stands in ``signoff/pending``.
+A status of "met" names a row that the last whole ``signoff run`` judged, with its worst figure over the three corners. Rows of ``signoff/hopnap.toml`` are simulated with ref_current and ref_output extracted from their layout (capacitance only) and ref_power and ref_startup from their schematics. "Shown" names a run made once, outside CI, whose result is quoted. "Not built" means that the part which carries the test does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,20 +25,20 @@ A status of "met" names a row of ``signoff/hopnap.toml`` that the last whole ``s
      - A pfet diode, a cascode and an nfet diode in one branch need 1.34 to 1.55 V at slow_cold against 1.295 V of VDDA.
      - high
      - Each branch holds one diode at most. M2's drain has an svt nfet cascode under the pfet diode, the M1 and MB legs are cascoded pfet outputs, the cascode gate comes from a weak pfet diode (W/L = 1/19) over a half-size copy of M1, and the mirror units are W/L = 10.
-     - saturation_margin_mirror, saturation_margin_cascode and saturation_margin_sink at slow_cold and 1.3 V, and line and psrr at slow_cold.
-     - met (41, 169 and 20 mV of margin over 4 Vt)
+     - saturation_margin_mirror, saturation_margin_cascode and saturation_margin_sink at 1.3 V, every corner and 0, 27 and 70 C, and line and psrr at slow_cold.
+     - met (41, 169 and 10 mV of margin over 4 Vt, see finding 16)
    * - 3
      - VREF is the difference of MS and MF, not MD and MF, and MF's threshold is taken at VSB = VREF.
      - medium
-     - MS and MF share VG and are sized as the threshold pair (MS 28 um2, MF four 20 um2 units). The layout's interleave and the model's in-place fit of MF's threshold come later.
+     - MS and MF share VG and are sized as the threshold pair, two MS units and four MF units of W = 1.4 um, L = 10 um. MF sits in an isolated p-well on VREF, so its threshold is taken at VSB = 0 (finding 16). In the layout MF's units are in the middle of the threshold row, with MS and MD mirrored on both sides, so that MD, MS and MF share one centroid. The model's in-place fit of MF's threshold comes with the model.
      - vref_sigma_over_mean now, model_agreement and the extracted rows later.
-     - mismatch met (sigma over mean 0.93% at worst); model and layout not built
+     - mismatch met (sigma over mean 0.94% at worst); model not built
    * - 4
      - A 5 us EN-low pulse between two clock edges restarts the macro but not the timer, so READY comes 25 to 175 us early.
      - high
      - EN low, like RST_N low, clears the synchroniser, the counter and READY asynchronously.
      - rewake_ready_margin at every corner. The short pulse in the timer's own bench comes with that bench.
-     - met (464 us of margin at slow_cold); timer bench not built
+     - met (448 us of margin at slow_cold); timer bench not built
    * - 5
      - With EN tied high at power-up the timer's flops start unknown and can assert READY at the first edge.
      - medium
@@ -56,13 +56,13 @@ A status of "met" names a row of ``signoff/hopnap.toml`` that the last whole ``s
      - high
      - The pfet gate nodes are clamped to VDDA while HOLD_N is low, which lasts 0.1 to 0.6 us after EN rises. The kick is 50 nA to 0.3 uA. VREF is held at VSS until the delay node SD has charged from its own mirror leg, 20 to 23 us after the sense node rises, so VREF rises from below.
      - wakeup_time and wake_overshoot at every corner.
-     - met (74 us at slow_cold, overshoot at most 0.041%)
+     - met (90 us at slow_cold, overshoot at most 0.015%)
    * - 8
      - A long MF alone leaves line sensitivity near 2.6 %/V, because the lvt pdiblc2 sets a subthreshold Early voltage near 5 V, and M2's drain follows VDD.
      - high
      - An lvt nfet cascode on MF's drain and an svt nfet cascode on M2's drain, both gated from NB.
      - line_sensitivity and psrr_100hz at every corner, and both stretch rows.
-     - met (0.13 %/V and 75 dB at worst, both stretch rows met)
+     - met (0.14 %/V and 71 dB at worst, both stretch rows met)
    * - 9
      - Nine flip-flops on VDD leak 17 to 32 nA at 70 C, over the 10 nA sleep limit, and a d_cosim timer draws no current in a bench.
      - high
@@ -74,7 +74,7 @@ A status of "met" names a row of ``signoff/hopnap.toml`` that the last whole ``s
      - low
      - The VG clamp and both VREF clamps are two nfets of L = 1 um in series.
      - temperature_coefficient at fast_hot.
-     - met (43 ppm/C at fast_hot)
+     - met (31 ppm/C at worst, 15 ppm/C at fast_hot)
    * - 11
      - Leaving one unit out of M2 moves VREF by 1 to 3.5 mV, inside every limit, so the model's planted fault would fail nothing.
      - medium
@@ -99,3 +99,39 @@ A status of "met" names a row of ``signoff/hopnap.toml`` that the last whole ``s
      - The band is centred on a reference instance woken from sleep in the same deck, and startup_vref holds the ramped VREF to the VREF window of every corner.
      - startup_supply_ramp and startup_vref.
      - met
+   * - 15
+     - Once ref_output is drawn, the models sign-off simulates the netlist extracted from its GDS, and a fault copy that patches only the schematic keeps the unpatched GDS, so the MF fault stops being caught.
+     - high
+     - Every fault on a drawn block patches ``spice/ref_output.spice`` and ``layout/hopnap_core.py`` alike, and its entry rebuilds the copy's GDS with ``make layout``. The MF unit flavours are one list at the top of the layout script.
+     - The faults group of both configurations.
+     - met (the MF fault fails vref_every_corner with VREF at 36 to 44 mV; one MF unit without lvt implant fails lvs)
+   * - 16
+     - MS's drain is VREF, about 118 mV, while 4 kT/q is 118 mV at 70 C, so MS had -4.5 mV of saturation margin at ss, 1.3 V and 70 C, and the saturation rows ran only at 0 C.
+     - high
+     - MF and its cascode sit in an isolated p-well on VREF inside a deep n-well, which removes MF's body effect and raises VREF to 128 to 135 mV. MF's units went from W = 2 um to 1.4 um to put the TC null back (see the design failures).
+     - saturation_margin_sink and its two companions at every corner, at 0, 27 and 70 C.
+     - met (10.0 mV at slow_cold, 70 C; 10.0 to 16.9 mV at the crossings at 70 C, in doc/crossings.md)
+   * - 17
+     - Extracted devices are renumbered, so a bench of ref_current alone can't read M1's drain current.
+     - medium
+     - The block bench copies one mirror leg (two W = 10 um units on NP) into a 0 V source, after a start pulse into NG and NB.
+     - block_i0 of ``signoff/hopnap_core.toml``.
+     - met (13.0 to 20.2 nA)
+   * - 18
+     - MF's cascode MFK is an lvt device, and an implant plan that covers only the MF units extracts it as nfet_01v8.
+     - medium
+     - Every lvt unit is drawn under its own lvt implant, MFK included, and MFK sits in MF's isolated p-well, away from every svt gate.
+     - lvs of ref_output.
+     - met
+   * - 19
+     - The wire loads of the nets between blocks go with ref_current's and ref_output's schematic loads once they are drawn, since no layout holds those routes.
+     - low
+     - The route loads between blocks (2 fF plus 0.5 fF a block pin) are top-level capacitors in ``spice/hopnap.spice``. Drawn blocks carry no wire load, and the undrawn ones carry the loads of their own nets.
+     - The netlist rule check (``make rules``).
+     - met
+   * - 20
+     - Drawn as two units each, MD and MS would extract as four narrower devices that were never sized on the schematic.
+     - low
+     - MD and MS are two repeated W = 1.4 um units each in the schematic, and the TC null was checked again on the extracted core.
+     - lvs of ref_output and temperature_coefficient.
+     - met (lvs clean; TC 10 to 31 ppm/C)

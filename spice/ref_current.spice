@@ -2,8 +2,6 @@
 *
 * NG is the common gate of the K pair, NB the gate of MR and MB, NP the pfet
 * mirror gate and VPC the pfet cascode gate. SLEEP and HOLD_N come from ref_power.
-* Wire loads are 2 fF plus 0.5 fF a terminal on each net driven here, and
-* 0.5 fF a terminal on nets driven elsewhere.
 
 .subckt ref_current VDDA VSS SLEEP HOLD_N NP VPC NG NB
 
@@ -63,25 +61,5 @@ XKG NG  SLEEP  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 
 XKB NB  SLEEP  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XKP NP  HOLD_N VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XKC VPC HOLD_N VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-
-* wire loads
-CWNG  NG  VSS 8.5f
-CWNB  NB  VSS 8.5f
-CWND2 ND2 VSS 6.5f
-CWNR  NR  VSS 6.5f
-CWNR1 NR1 VSS 3f
-CWNR2 NR2 VSS 3f
-CWNB1 NB1 VSS 3f
-CWNB2 NB2 VSS 3f
-CWNB3 NB3 VSS 3f
-CWNB4 NB4 VSS 3f
-CWNB5 NB5 VSS 3f
-CWNP  NP  VSS 7f
-CWVPC VPC VSS 5f
-CWNPB NPB VSS 3.5f
-CWNPC NPC VSS 3.5f
-CWSL  SLEEP  VSS 1f
-CWHN  HOLD_N VSS 1f
-CWVA  VDDA   VSS 10f
 
 .ends ref_current

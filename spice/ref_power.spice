@@ -28,10 +28,10 @@ XGP HOLD HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218
 XGN HOLD HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * wire loads
-CWSL  SLEEP  VSS 5f
-CWHN  HOLD_N VSS 4.5f
-CWHD  HOLD   VSS 3f
-CWVA  VDDA   VSS 3f
+CWSL  SLEEP  VSS 3f
+CWHN  HOLD_N VSS 2.5f
+CWHD  HOLD   VSS 1f
+CWVA  VDDA   VSS 1f
 CWEN  EN     VSS 1f
 
 .ends ref_power

@@ -57,7 +57,7 @@ CWKP KP VSS 5f
 CWKG KG VSS 3f
 CWKB KB VSS 3f
 CWSD SD VSS 4.5f
-CWVH VREF_HOLD VSS 3f
+CWVH VREF_HOLD VSS 1f
 CWNG NG VSS 0.5f
 CWNB NB VSS 0.5f
 CWNP NP VSS 1f

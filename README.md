@@ -1,6 +1,6 @@
 # hopnap
 
-hopnap is a nanopower voltage-reference hard macro for SKY130 (sky130A). It is an all-subthreshold threshold-difference reference: a self-biased loop makes a bias current I0 of about 15 nA, and an output branch turns it into VREF, the difference between the gate-source voltages of an nfet_01v8 (MS) and an nfet_01v8_lvt (MF) that carry the same current. VREF is about 118 mV and drives a 5 pF load. The macro runs from one 1.3 to 1.8 V rail over 0 to 70 C, draws about 83 nA awake and a few pA asleep, and sleeps while EN is low. A small ready timer in SystemVerilog, placed in the chip's always-on digital domain, tells the system when VREF is good.
+hopnap is a nanopower voltage-reference hard macro for SKY130 (sky130A). It is an all-subthreshold threshold-difference reference: a self-biased loop makes a bias current I0 of about 15 nA, and an output branch turns it into VREF, the difference between the gate-source voltages of an nfet_01v8 (MS) and an nfet_01v8_lvt (MF) that carry the same current. MF sits in an isolated p-well on VREF, so it has no body effect. VREF is about 132 mV and drives a 5 pF load. The macro runs from one 1.3 to 1.8 V rail over 0 to 70 C, draws about 83 nA awake and a few pA asleep, and sleeps while EN is low. A small ready timer in SystemVerilog, placed in the chip's always-on digital domain, tells the system when VREF is good.
 
 ```
  VDD ──┬──────────────────────────────────────────────────────────┐
@@ -14,37 +14,53 @@ hopnap is a nanopower voltage-reference hard macro for SKY130 (sky130A). It is a
 
 ## Results
 
-The table below is `build/signoff/hopnap/spec/table.md` from `signoff run signoff/hopnap.toml` on this tree (verdict SIGNOFF OPEN). Every figure comes from the schematic: the blocks are simulated as hand-written transistor netlists with junction areas and estimated wire loads, at the corners typical (tt, 1.55 V, 27 C), slow_cold (ss, 1.3 V, 0 C) and fast_hot (ff, 1.8 V, 70 C). No figure comes from an extracted layout or from the model yet, because neither is built. Rows that the specification states on the extracted core are met on the schematic only.
+The core, ref_current and ref_output, is drawn by `layout/hopnap_core.py` and is clean in Magic's and the kit's KLayout DRC and in netgen LVS (`signoff run signoff/hopnap_core.toml`, SIGNOFF PASS).
+
+| Cell | Area | Size |
+|---|---|---|
+| ref_current | 6068.5 um2 | 230.8 x 26.3 um |
+| ref_output | 2158.2 um2 | 180.4 x 12.0 um |
+
+![Drawn core: ref_current above, ref_output below](doc/layout.png)
+
+The table below is `build/signoff/hopnap/spec/table.md` from `signoff run signoff/hopnap.toml` on this tree (verdict SIGNOFF OPEN). Every figure of the macro is simulated with ref_current and ref_output extracted from their layout (capacitance only, from `signoff extract`) and with ref_power and ref_startup from their hand-written schematics, at the corners typical (tt, 1.55 V, 27 C), slow_cold (ss, 1.3 V, 0 C) and fast_hot (ff, 1.8 V, 70 C). The sign-off command marks such a row "met on the schematic", because two of the four blocks are not drawn. No figure comes from the model yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF settled after enable, typical corner | at least 0.1, at most 0.4 | 0.11781 | V | typical | 0.11781 | 0.11781 | met on the schematic |
-| VREF settled after enable, every corner | at least 0.08, at most 0.45 | 0.11409 | V | slow_cold | 0.11409 | 0.12194 | met on the schematic |
-| TC by box method, 0 to 70 C, extracted | at most 250 | 42.806 | ppm/C | fast_hot | 11.154 | 42.806 | met on the schematic |
-| Line sensitivity, 1.3 to 1.8 V at 27 C, extracted | at most 1.5 | 0.12954 | %/V | slow_cold temp=27 | 0.10508 | 0.12954 | met on the schematic |
-| PSRR at 100 Hz, at 1.3 V and 1.8 V, extracted | at least 40 | 75.081 | dB | slow_cold vdd=1.8 | 75.081 | 78.566 | met on the schematic |
-| VREF sigma over mean before trim, under mismatch | at most 0.02 | 0.0093374 |  | typical, sigma/mean of 30 samples | 0.0091064 | 0.0093374 | met on the schematic |
-| Awake supply current, typical, 1.8 V, 27 C, transistors | at most 200 | 82.723 | nA | typical temp=27 vdd=1.8 | 82.723 | 82.723 | met on the schematic |
-| Sleep supply current, every corner and at 70 C, transistors | at most 10 | 0.013014 | nA | fast_hot temp=70 | 0.0052197 | 0.013014 | met on the schematic |
-| Enable to VREF within 0.5% of its settled value, 5 pF load, transistors | at most 500 | 74.117 | us | slow_cold | 49.86 | 74.117 | met on the schematic |
-| READY at its default count rises after VREF is within 0.5% | at least 0 | 460.2 | us | slow_cold | 460.2 | 484.46 | met on the schematic |
-| Supply ramp of 1 us and 1 ms, end of ramp to VREF within 0.5%, transistors | at most 500 | 74.305 | us | slow_cold t_ramp=1e-06 | 0 | 74.305 | met on the schematic |
+| VREF settled after enable, typical corner | at least 0.1, at most 0.4 | 0.13176 | V | typical | 0.13176 | 0.13176 | met on the schematic |
+| VREF settled after enable, every corner | at least 0.08, at most 0.45 | 0.12855 | V | slow_cold | 0.12855 | 0.13521 | met on the schematic |
+| TC by box method, 0 to 70 C, extracted | at most 250 | 30.759 | ppm/C | slow_cold | 10.192 | 30.759 | met on the schematic |
+| Line sensitivity, 1.3 to 1.8 V at 27 C, extracted | at most 1.5 | 0.13656 | %/V | slow_cold temp=27 | 0.113 | 0.13656 | met on the schematic |
+| PSRR at 100 Hz, at 1.3 V and 1.8 V, extracted | at least 40 | 71.157 | dB | slow_cold vdd=1.8 | 71.157 | 73.89 | met on the schematic |
+| VREF sigma over mean before trim, under mismatch | at most 0.02 | 0.0093536 |  | fast_hot, sigma/mean of 30 samples | 0.0091163 | 0.0093536 | met on the schematic |
+| Awake supply current, typical, 1.8 V, 27 C, transistors | at most 200 | 82.731 | nA | typical temp=27 vdd=1.8 | 82.731 | 82.731 | met on the schematic |
+| Sleep supply current, every corner and at 70 C, transistors | at most 10 | 0.012999 | nA | fast_hot temp=70 | 0.0052072 | 0.012999 | met on the schematic |
+| Enable to VREF within 0.5% of its settled value, 5 pF load, transistors | at most 500 | 90.376 | us | slow_cold | 57.86 | 90.376 | met on the schematic |
+| READY at its default count rises after VREF is within 0.5% | at least 0 | 443.94 | us | slow_cold | 443.94 | 476.46 | met on the schematic |
+| Supply ramp of 1 us and 1 ms, end of ramp to VREF within 0.5%, transistors | at most 500 | 90.664 | us | slow_cold t_ramp=1e-06 | 0 | 90.664 | met on the schematic |
 | Model against transistors, VREF at 0, 27 and 70 C, worst error | at most 1 |  | mV |  |  |  | not measured |
 | Ready timer, self-checking bench against its model | at most 0 |  |  |  |  |  | not measured |
 | Ready timer, reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured |
 | Ready timer, worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Ready timer, worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Ready timer, routing violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Stretch: PSRR at 100 Hz, at 1.3 V and 1.8 V | at least 55 | 75.081 | dB | slow_cold vdd=1.8 | 75.081 | 78.566 | met on the schematic (stretch) |
-| Stretch: line sensitivity, 1.3 to 1.8 V at 27 C | at most 0.5 | 0.12954 | %/V | slow_cold temp=27 | 0.10508 | 0.12954 | met on the schematic (stretch) |
-| Overshoot of VREF above its settled value at wake | at most 0.5 | 0.041415 | % | fast_hot | 0.012183 | 0.041415 | met on the schematic |
-| READY after VREF is within 0.5%, after a 5 us EN-low pulse | at least 0 | 464.2 | us | slow_cold | 464.2 | 485.46 | met on the schematic |
-| VREF after a supply ramp, within the VREF window of every corner | at least 0.08, at most 0.45 | 0.11409 | V | slow_cold t_ramp=1e-06 | 0.11409 | 0.12194 | met on the schematic |
-| Worst VSD minus 4 Vt of the pfet mirror units, 1.3 V | at least 0 | 41.28 | mV | slow_cold | 41.28 | 41.28 | met on the schematic |
-| Worst VDS minus 4 Vt of the pfet and nfet cascodes, 1.3 V | at least 0 | 168.66 | mV | slow_cold | 168.66 | 168.66 | met on the schematic |
-| Worst VDS minus 4 Vt of the nfet sinks (M2, MS, MF and the bias sink), 1.3 V | at least 0 | 19.938 | mV | slow_cold | 19.938 | 19.938 | met on the schematic |
+| Stretch: PSRR at 100 Hz, at 1.3 V and 1.8 V | at least 55 | 71.157 | dB | slow_cold vdd=1.8 | 71.157 | 73.89 | met on the schematic (stretch) |
+| Stretch: line sensitivity, 1.3 to 1.8 V at 27 C | at most 0.5 | 0.13656 | %/V | slow_cold temp=27 | 0.113 | 0.13656 | met on the schematic (stretch) |
+| Overshoot of VREF above its settled value at wake | at most 0.5 | 0.015458 | % | fast_hot | 0 | 0.015458 | met on the schematic |
+| READY after VREF is within 0.5%, after a 5 us EN-low pulse | at least 0 | 448.44 | us | slow_cold | 448.44 | 476.96 | met on the schematic |
+| VREF after a supply ramp, within the VREF window of every corner | at least 0.08, at most 0.45 | 0.12855 | V | slow_cold t_ramp=0.001 | 0.12855 | 0.13521 | met on the schematic |
+| Worst VSD minus 4 Vt of the pfet mirror units, 1.3 V | at least 0 | 41.28 | mV | slow_cold temp=0 | 41.28 | 91.408 | met on the schematic |
+| Worst VDS minus 4 Vt of the pfet and nfet cascodes, 1.3 V | at least 0 | 168.66 | mV | slow_cold temp=0 | 168.66 | 248.18 | met on the schematic |
+| Worst VDS minus 4 Vt of the nfet sinks (M2, MS, MF and the bias sink), 1.3 V | at least 0 | 9.9922 | mV | slow_cold temp=70 | 9.9922 | 40.83 | met on the schematic |
 
-The rows not measured stand in `signoff/pending`, with every part of the specification that is not built yet (the drawn core, the model, the timer's bench and flow, three of the four planted faults, the datasheet and the trim).
+The two rows on the drawn blocks alone come from `signoff run signoff/hopnap_core.toml`, on the extracted cells:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| I0 of ref_current alone, read through a bench mirror leg | at least 10, at most 25 | 13.046 | nA | slow_cold | 13.046 | 20.164 | met |
+| VREF of ref_output alone, biased from a bench I0 of 15 nA | at least 0.08, at most 0.45 | 0.12923 | V | slow_cold | 0.12923 | 0.13337 | met |
+
+The rows not measured stand in `signoff/pending`, with every part of the specification that is not built yet (the model, the timer's bench and flow, two of the four planted faults, the datasheet and the trim). `doc/crossings.md` holds the short benches at the crossings of supply, temperature and process, which `make crossings` runs outside CI.
 
 ## Ports
 
@@ -64,11 +80,13 @@ RST_N must be released only once both VDD and VCCD are valid.
 ## Commands
 
 ```
-make        # builds the timer for d_cosim and runs the wake bench at typical
-make test   # the project's tests, then signoff run on each configuration in signoff/
+make            # builds the timer for d_cosim and runs the wake bench at typical
+make layout     # draws build/gds/ref_current.gds and build/gds/ref_output.gds
+make test       # the project's tests, then signoff run on each configuration in signoff/
+make crossings  # the short benches at the crossings, written to doc/crossings.md
 ```
 
-`make` prints VREF (vref_v), the settle time after EN (t_settle_us) and READY's margin over it (ready_margin_us). `make test` is the test command that CI (`.ci/run`) calls. It runs the netlist rule check (`tools/netlist_rules.py`) and its pytest tests, and then `signoff run` whole, which runs every bench at every corner, the fixed-seed mismatch run and the planted fault.
+`make` prints VREF (vref_v), the settle time after EN (t_settle_us) and READY's margin over it (ready_margin_us). `make test` is the test command that CI (`.ci/run`) calls. It runs the netlist rule check (`tools/netlist_rules.py`) and the pytest tests, draws the core, and then runs `signoff run` whole on both configurations: every bench at every corner on the extracted core, the fixed-seed mismatch run, DRC, LVS and extraction of the drawn cells, and the planted faults.
 
 ## Tools
 
@@ -76,6 +94,7 @@ make test   # the project's tests, then signoff run on each configuration in sig
 - ngspice 45 with XSPICE and d_cosim, including its Icarus bridge (`ivlng`).
 - Icarus Verilog 13 (`iverilog`, `vvp`).
 - The sky130A PDK under `$PDK_ROOT`.
+- KLayout's Python module (`klayout.db`, under `$PYTHON_EXE`), which draws the core, and Magic and netgen, which the sign-off command runs for DRC, LVS and extraction.
 - Python 3.11 with pytest, GNU make and patch. `.ci/run` installs the last three from the package registries.
 
 ## Layout of the tree
@@ -85,6 +104,7 @@ make test   # the project's tests, then signoff run on each configuration in sig
 | `spice/` | one hand-written subcircuit a block, and `hopnap.spice`, which only connects them |
 | `rtl/` | `ready_timer.sv` |
 | `benches/` | plain ngspice decks, one a bench |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tools/`, `tests/` | the netlist rule check, its tests and test inputs, and the planted faults |
-| `doc/` | the design review table and the notes on design failures |
+| `layout/` | `hopnap_core.py`, which draws ref_current and ref_output |
+| `signoff/` | the macro's configuration with the locked limits, the drawn core's configuration, and the pending list |
+| `tools/`, `tests/` | the netlist rule check, the crossings runner, their tests and test inputs, and the planted faults |
+| `doc/` | the design review table, the notes on design failures, the crossings and the layout picture with its script |

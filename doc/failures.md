@@ -43,3 +43,15 @@ Fix: every input bridge switches at a single threshold (0.9 V on CLK32K and RST_
 With EN tied to VDD, the startup bench at slow_cold settled 413 us after the end of a 1 ms ramp, 603 us after a 2 ms ramp and not within 700 us after a 5 ms ramp, with READY ahead of VREF. HOLD falls early in a ramp, when VDD is near 0.8 V. From then on SN was held only by its pull-down of a few pA, and the kick pfets' gates coupled it up with VDDA, about 0.78 V below it, so the kick stayed near threshold while the loop current was under 1 nA. The delay capacitor, a pfet tied to VDDA, carried SD up the same way, so VREF was released at the end of the ramp whether the loop ran or not.
 
 Fix: the kick pfets now hang on KP, driven through two small inverters from SN, so their gate capacitance sits on a node that an inverter holds at a rail. SN has 50 fF to VSS and rises by a tenth of the ramp at most. The delay capacitor is an nfet to VSS. The startup bench at every corner now gives 0 us after 1 ms and 5 ms ramps (VREF is inside the band by the end of the ramp) and 50 to 74 us after a 1 us ramp.
+
+## MS left saturation when hot
+
+MS's drain is VREF, and on the first circuit VREF was 114 to 122 mV, while 4 kT/q is 118 mV at 70 C. The saturation rows ran only at slow_cold (0 C), where MS had 20 mV to spare, so nothing failed. At ss, 1.3 V and 70 C MS's margin was -4.5 mV. MF's body was the substrate, and its threshold at VSB = VREF lowered VREF by about 25 mV.
+
+Fix: MF and its cascode MFK sit in an isolated p-well on VREF, inside a deep n-well tied to VDDA, so MF has no body effect. With MF's units at W = 2 um VREF rose to 143 to 151 mV, but the box TC went to 255 ppm/C at slow_cold and 277 ppm/C at fast_hot, because the PTAT term was now too large. MF's units became W = 1.4 um, the size of the MS and MD units, so that MF is twice MS in W/L. On the schematic (`signoff sim` of tc and line) VREF is then 128 to 135 mV, the TC is 10, 29 and 17 ppm/C at typical, slow_cold and fast_hot, and the sink's worst margin is 9.8 mV at ss, 1.3 V and 70 C. The saturation rows now run at every corner and at 0, 27 and 70 C.
+
+## A dummy floated in the first extraction of ref_output
+
+The first extraction of ref_output showed a net named net_0_5_0_9 in place of VDDA on the PO leg's first pfet dummy. A tap strip's met1 rail starts about 0.27 um inside the strip's own end, past its contacts, and the dummy's source column sat right at the strip's start, so it missed the rail.
+
+Fix: the PO leg's n-tap strip starts 0.3 um before the first dummy, and the dummy's source column lands on the rail. LVS of ref_output now matches every device and port.
