@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := spice/hopnap.spice spice/ref_power.spice spice/ref_current.spice \
             spice/ref_startup.spice spice/ref_output.spice
 
-.PHONY: all rtl wake rules layout crossings test signoff synth clean
+.PHONY: all rtl wake rules layout crossings test signoff synth flow clean
 
 # default: the timer, then one wake run at typical
 all: wake
@@ -50,6 +50,10 @@ signoff: rtl layout
 
 synth: rtl/ready_timer.sv
 	$(YOSYS) -q -p "read_slang $<; synth -top ready_timer; tee -o /dev/stdout stat"
+
+# ready timer through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
 
 $(BUILD):
 	mkdir -p $@

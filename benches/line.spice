@@ -22,6 +22,7 @@ let vref_v = v(vref)
 echo "vref_v = $&vref_v"
 
 dc vsup 1.3 1.8 0.025
+wrdata line_vref.txt v(vref)
 meas dc vref_max max v(vref)
 meas dc vref_min min v(vref)
 meas dc vref_mean avg v(vref)

@@ -29,6 +29,7 @@ echo "vref_v = $&vref_op"
 
 ac dec 10 1 1meg
 let psrr = -db(v(vref) / v(vsup))
+wrdata psrr.txt psrr
 meas ac psrr_db find psrr at=100
 .endc
 .end

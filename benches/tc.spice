@@ -23,6 +23,7 @@ let vref_v = v(vref)
 echo "vref_v = $&vref_v"
 
 dc temp 0 70 2.5
+wrdata tc_vref.txt v(vref)
 meas dc vref_max max v(vref)
 meas dc vref_min min v(vref)
 meas dc vref_mean avg v(vref)

@@ -26,6 +26,7 @@ rrst rst_src rst_n 1k
 set num_threads=1
 save v(vref) v(en) v(ready)
 tran 0.2u 1.2m 0 0.5u
+wrdata wake.txt v(vref) v(ready)
 
 meas tran vref_v avg v(vref) from=1.1m to=1.2m
 meas tran t_en when v(en)=0.65 rise=1

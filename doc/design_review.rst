@@ -20,7 +20,7 @@ A status of "met" names a row that the last whole ``signoff run`` judged, with i
      - high
      - MB, a diode of six 20 um units (W/L = 1/200) on its own mirror leg, drives MR's gate. MR is three 20 um units at W = 0.5 um. I0 is 15.1 nA at typical, 12.5 nA at slow_cold and 19.3 nA at fast_hot.
      - awake_current, wakeup_time and the VREF rows at every corner. The printed I0 against the formula comes with the model.
-     - met (82.7 nA awake at typical, 1.8 V); I0 against the formula not built
+     - met (82.7 nA awake at typical, 1.8 V; the model's I0 against the formula within 0.22%)
    * - 2
      - A pfet diode, a cascode and an nfet diode in one branch need 1.34 to 1.55 V at slow_cold against 1.295 V of VDDA.
      - high
@@ -32,19 +32,19 @@ A status of "met" names a row that the last whole ``signoff run`` judged, with i
      - medium
      - MS and MF share VG and are sized as the threshold pair, two MS units and four MF units of W = 1.4 um, L = 10 um. MF sits in an isolated p-well on VREF, so its threshold is taken at VSB = 0 (finding 16). In the layout MF's units are in the middle of the threshold row, with MS and MD mirrored on both sides, so that MD, MS and MF share one centroid. The model's in-place fit of MF's threshold comes with the model.
      - vref_sigma_over_mean now, model_agreement and the extracted rows later.
-     - mismatch met (sigma over mean 0.94% at worst); model not built
+     - met (sigma over mean 0.94% at worst; model_agreement 0.087 mV at worst)
    * - 4
      - A 5 us EN-low pulse between two clock edges restarts the macro but not the timer, so READY comes 25 to 175 us early.
      - high
      - EN low, like RST_N low, clears the synchroniser, the counter and READY asynchronously.
-     - rewake_ready_margin at every corner. The short pulse in the timer's own bench comes with that bench.
-     - met (448 us of margin at slow_cold); timer bench not built
+     - rewake_ready_margin at every corner, and the short EN-low pulses in the timer's testbench.
+     - met (448 us of margin at slow_cold; timer_bench 0 failures)
    * - 5
      - With EN tied high at power-up the timer's flops start unknown and can assert READY at the first edge.
      - medium
      - RST_N clears the timer as EN does. The startup bench releases RST_N at the end of the supply ramp.
-     - The reset test in Icarus, and READY's margin printed by the startup bench.
-     - READY follows VREF in every startup run; reset test not built
+     - timer_reset, the reset test in Icarus, and READY's margin printed by the startup bench.
+     - met (0 unknown outputs; a copy of the timer without its reset gave 778)
    * - 6
      - A DC or AC bench could settle on the dead loop, and a startup bench that takes its band from its own tail reads a flat, dead VREF as settled.
      - medium
@@ -68,7 +68,7 @@ A status of "met" names a row that the last whole ``signoff run`` judged, with i
      - high
      - The timer is placed in the always-on digital domain (VCCD). The sleep row is the current of VDD alone.
      - sleep_current at every corner and at 0, 27 and 70 C. The flow's power figure against VCCD comes with the flow.
-     - met (13 pA at fast_hot, 70 C); flow not built
+     - met (13 pA at fast_hot, 70 C; the timer draws 0.023 uW from VCCD in the flow's power report)
    * - 10
      - A minimum nfet clamp on VREF or VG leaks 0.15 to 0.3 nA at 70 C and adds 30 to 90 ppm/C at the hot end.
      - low
@@ -78,15 +78,15 @@ A status of "met" names a row that the last whole ``signoff run`` judged, with i
    * - 11
      - Leaving one unit out of M2 moves VREF by 1 to 3.5 mV, inside every limit, so the model's planted fault would fail nothing.
      - medium
-     - The model's fault builds MF with half its units, which moves the TC null far enough to fail temperature_coefficient.
+     - The model's fault builds MF with half its units, in the schematic and the layout alike, which moves the TC null far enough to fail temperature_coefficient.
      - That fault's own entry.
-     - not built (comes with the model)
+     - met (caught at 620 to 710 ppm/C, and the model's VREF falls by 24 to 29 mV)
    * - 12
      - The stock sky130hd flow can't run CORNERS = slow fast as installed, and no platform applies a derate.
      - medium
-     - The flow script will export SLOW_LIB_FILES and FAST_LIB_FILES, and the SDC will set a 5% derate.
+     - The flow script sets SLOW_LIB_FILES and FAST_LIB_FILES, and the SDC sets a 5% derate with set_timing_derate.
      - timer_setup_slack, timer_hold_slack and timer_routing.
-     - not built
+     - met (setup slack 995 ns, hold slack 0.208 ns, no routing violation)
    * - 13
      - At wake the clamps hold every nfet gate at VSS, and a kick into the K pair's gate alone leaves MR off, so the loop would have to grow from leakage.
      - high

@@ -1,0 +1,32 @@
+* hopnap output impedance of VREF, without its load capacitor
+.include ../spice/hopnap.spice
+
+* supply and enable
+vsup vsup 0 {vdd}
+rsup vsup vdd 10
+ven ven 0 {vdd}
+ren ven en 1k
+
+* macro, driven at VREF by a 1 A AC test current
+x1 vdd 0 en vref hopnap
+itest 0 vref dc 0 ac 1
+
+* live operating point, as in psrr
+.nodeset v(x1.xstartup.sn)=0 v(x1.xstartup.sd)={vdd} v(x1.vref_hold)=0
+.option itl1=500 itl2=500
+
+.control
+set num_threads=1
+save vref
+
+op
+let vref_op = v(vref)
+echo "vref_v = $&vref_op"
+
+ac dec 10 1 1meg
+let zmag = mag(v(vref))
+meas ac zout_ohm find zmag at=100
+let zout_kohm = zout_ohm/1000
+echo "zout_kohm = $&zout_kohm"
+.endc
+.end

@@ -1,0 +1,589 @@
+#!/usr/bin/env python3
+"""Model of hopnap's VREF against temperature and supply, with its mismatch spread and noise.
+
+We fit Oguey's formula to I0 of ref_current alone, and an EKV law to each device of the
+threshold pair, simulated in place in a copy of the output branch. VREF = VGS(MS) - VGS(MF)
+then follows at 0, 27 and 70 C and at 1.3 and 1.8 V, and is compared with the whole macro
+at the same points. Every bench device is copied from the extracted netlists of ref_current
+and ref_output, so the model follows the drawn blocks, and the macro itself is never fitted.
+The same run gives the mismatch spread from the kit's matching constants and VREF's
+sensitivities, and the output noise as a .noise estimate of the macro.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = "sky130_fd_pr__"
+VOLTS_PER_KELVIN = 8.617333262e-5
+KELVIN = 273.15
+T_NOMINAL = 27.0
+
+TEMPERATURES = (0.0, 27.0, 70.0)
+SUPPLIES = (1.3, 1.8)
+CURRENT_STEPS = (0.25, 0.5, 1.0, 2.0, 4.0)
+NOISE_BANDS = (("0p1_10hz", 0.1, 10.0), ("10hz_100khz", 10.0, 1e5))
+
+# fit limits
+FORMULA_TOLERANCE_PCT = 2.0
+DEVICE_TOLERANCE = 2e-3
+
+Device = namedtuple("Device", "name drain gate source body model params")
+
+
+class ModelError(Exception):
+    """A simulation, a fit or a netlist that the model cannot use."""
+
+
+def thermal_voltage(temp):
+    return VOLTS_PER_KELVIN * (temp + KELVIN)
+
+
+# extracted netlists
+
+def read_subckt(text, cell):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    devices, inside = [], False
+    for line in lines:
+        tokens = re.sub(r"\s*=\s*", "=", line).split()
+        if not tokens:
+            continue
+        if tokens[0].lower() == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == cell
+        elif tokens[0].lower() == ".ends":
+            if inside:
+                return devices
+        elif inside and tokens[0][0] in "Xx" and len(tokens) >= 6 and tokens[5].startswith(KIT):
+            params = dict(token.split("=", 1) for token in tokens[6:] if "=" in token)
+            devices.append(Device(tokens[0], *tokens[1:5], tokens[5][len(KIT):], params))
+    raise ModelError(f"no complete subcircuit {cell} in the netlist")
+
+
+def size(device):
+    try:
+        return float(device.params["w"]), float(device.params["l"])
+    except (KeyError, ValueError):
+        raise ModelError(f"{device.name} has no readable w and l") from None
+
+
+def aspect(units):
+    """W/L of parallel units."""
+    return sum(w / l for w, l in map(size, units))
+
+
+def series_aspect(units):
+    """W/L of a stack of series units."""
+    return 1 / sum(l / w for w, l in map(size, units))
+
+
+def area(units):
+    return sum(w * l for w, l in map(size, units))
+
+
+def ends(device):
+    return {device.drain, device.source}
+
+
+def pick(devices, what, test):
+    units = [d for d in devices if test(d)]
+    if not units:
+        raise ModelError(f"no {what} in the extracted netlist")
+    return units
+
+
+def chain(devices, gate, start, stop="VSS"):
+    """Series units on one gate, from net start down to net stop."""
+    units, net = [], start
+    while net != stop:
+        step = [d for d in devices if d.gate == gate and net in ends(d) and d not in units]
+        if len(step) != 1:
+            raise ModelError(f"no single stack on {gate} from {start} to {stop}")
+        units.append(step[0])
+        net = (ends(step[0]) - {net}).pop()
+    return units
+
+
+def current_groups(devices):
+    nfet = [d for d in devices if d.model == "nfet_01v8"]
+    pfet = [d for d in devices if d.model == "pfet_01v8"]
+    m2 = pick(nfet, "M2", lambda d: d.gate == "NG" and not ends(d) & {"NG", "VSS"})
+    stacks = []
+    for net in {n for d in m2 for n in ends(d)}:
+        try:
+            stacks.append(chain(nfet, "NB", net))
+        except ModelError:
+            pass
+    if len(stacks) != 1:
+        raise ModelError("M2 does not meet exactly one stack on NB")
+
+    def leg(load):
+        cascode = pick(pfet, f"cascode into {load}", lambda d: d.gate == "VPC" and load in ends(d))
+        top = ends(cascode[0]) - {load}
+        return pick(pfet, f"mirror units into {load}",
+                    lambda d: d.gate == "NP" and ends(d) == top | {"VDDA"})
+
+    return {
+        "M1": pick(nfet, "M1", lambda d: d.gate == "NG" and ends(d) == {"NG", "VSS"}),
+        "M2": m2,
+        "MR": stacks[0],
+        "MB": chain(nfet, "NB", "NB"),
+        "PD": pick(pfet, "PD", lambda d: d.gate == "NP" and ends(d) == {"NP", "VDDA"}),
+        "PB": leg("NG"),
+        "PC": leg("NB"),
+    }
+
+
+def output_groups(devices):
+    mf = pick(devices, "MF", lambda d: d.model == "nfet_01v8_lvt" and "VREF" in ends(d)
+              and d.gate != "VREF" and ends(d) != {"VREF"})
+    gates = {d.gate for d in mf}
+    if len(gates) != 1:
+        raise ModelError("MF's units do not share one gate")
+    vg = gates.pop()
+    nfet = [d for d in devices if d.model == "nfet_01v8" and d.gate == vg]
+    pfet = [d for d in devices if d.model == "pfet_01v8"]
+    return {
+        "MF": mf,
+        "MFK": pick(devices, "MFK", lambda d: d.model == "nfet_01v8_lvt" and d.gate == "NB"),
+        "MS": pick(nfet, "MS", lambda d: ends(d) == {"VREF", "VSS"}),
+        "MD": pick(nfet, "MD", lambda d: ends(d) == {vg, "VSS"}),
+        "PO": pick(pfet, "PO", lambda d: d.gate == "NP"),
+        "POC": pick(pfet, "POC", lambda d: d.gate == "VPC"),
+    }
+
+
+# decks
+
+def copies(units, prefix, drain, gate, source, body):
+    return "\n".join(f"x{prefix}{i} {drain} {gate} {source} {body} {KIT}{d.model} "
+                     + " ".join(f"{k}={v}" for k, v in d.params.items())
+                     for i, d in enumerate(units))
+
+
+def stack(units, prefix, top, gate, bottom, body):
+    nets = [top] + [f"{prefix}{i}" for i in range(1, len(units))] + [bottom]
+    return "\n".join(copies([d], f"{prefix}{i}_", nets[i], gate, nets[i + 1], body)
+                     for i, d in enumerate(units))
+
+
+def control(lines):
+    return ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc"
+
+
+def current_deck(preamble, groups, points):
+    """ref_current alone, its I0 read through a copy of ref_output's cascoded input leg into MD."""
+    runs = []
+    for supply, temp in points:
+        runs += [f"alter vdda {supply}", f"option temp={temp}", "tran 100n 300u uic",
+                 "meas tran i0 avg i(vsense) from=250u to=300u",
+                 f'echo "current: {supply} {temp} $&i0"']
+    return f"""{preamble}
+vdda vdda 0 {points[0][0]}
+vsleep sleep 0 0
+vholdn hold_n vdda 0
+xcurrent vdda 0 sleep hold_n np vpc ng nb ref_current
+
+* start pulse, since the block has no start-up of its own
+ikg 0 ng pwl(0 0 1u 200n 10u 200n 11u 0)
+ikb 0 nb pwl(0 0 1u 200n 10u 200n 11u 0)
+
+{copies(groups["PO"], "po", "leg", "np", "vdda", "vdda")}
+{copies(groups["POC"], "poc", "sense", "vpc", "leg", "vdda")}
+vsense sense md 0
+{copies(groups["MD"], "md", "md", "md", "0", "0")}
+{control(runs)}"""
+
+
+def device_deck(preamble, groups, supply, centres):
+    """A copy of the output branch, with M1 and PD beside it, each fed the same bench current.
+
+    MD's copy sets VG, and MS and MF sit as in ref_output, under MFK with NB from a copy of
+    MB's stack, so that each works at its own drain voltage.
+    """
+    runs = []
+    for temp, centre in centres.items():
+        runs.append(f"option temp={temp}")
+        for step in CURRENT_STEPS:
+            current = centre * step
+            runs += [f"alter {source} {current:.6e}" for source in ("imd", "imb", "ik", "ip")]
+            runs += ["op", f'echo "device: {temp} {current:.6e} $&i(vms) $&v(vg) $&v(vref) '
+                           f'$&v(k) $&v(p)"']
+    first = f"{min(centres.values()):.6e}"
+    return f"""{preamble}
+vdda vdda 0 {supply}
+
+* output branch
+imd vdda vg {first}
+{copies(groups["MD"], "md", "vg", "vg", "0", "0")}
+{copies(groups["MS"], "ms", "ms", "vg", "0", "0")}
+vms vref ms 0
+{copies(groups["MF"], "mf", "nf", "vg", "vref", "vref")}
+{copies(groups["MFK"], "mfk", "vdda", "nb", "nf", "vref")}
+imb vdda nb {first}
+{stack(groups["MB"], "mb", "nb", "nb", "0", "0")}
+
+* K pair unit and mirror units, for their slopes
+ik vdda k {first}
+{copies(groups["M1"], "k", "k", "k", "0", "0")}
+ip p 0 {first}
+{copies(groups["PD"], "p", "p", "p", "vdda", "vdda")}
+{control(runs)}"""
+
+
+def macro_deck(preamble, points, noise_point):
+    """The whole macro at the model's points, then .noise at the run's corner."""
+    runs = []
+    for supply, temp in points:
+        runs += [f"alter vsup {supply}", f"alter ven {supply}", f"option temp={temp}", "op",
+                 f'echo "macro: {supply} {temp} $&v(vref)"']
+    supply, temp = noise_point
+    runs += [f"alter vsup {supply}", f"alter ven {supply}", f"option temp={temp}"]
+    for index, (_, low, high) in enumerate(NOISE_BANDS):
+        runs += [f"noise v(vref) vsup dec 20 {low} {high}", f'echo "noise: {index} $&onoise_total"']
+    return f"""{preamble}
+.include {ROOT}/spice/ref_power.spice
+.include {ROOT}/spice/ref_startup.spice
+.include {ROOT}/spice/hopnap.spice
+
+vsup vsup 0 dc {points[0][0]} ac 1
+rsup vsup vdd 10
+ven en_src 0 {points[0][0]}
+ren en_src en 1k
+x1 vdd 0 en vref hopnap
+xcl vref 0 {KIT}cap_mim_m3_1 w=50 l=50
+
+* live operating point
+* The loop also has a dead state, so the sense node starts low, as in the tc bench.
+.nodeset v(x1.xstartup.sn)=0 v(x1.xstartup.sd)={points[0][0]} v(x1.vref_hold)=0
+.option itl1=500 itl2=500
+
+* KLU gives wrong .noise results, so the sparse solver is set
+.option sparse
+{control(runs)}"""
+
+
+# ngspice
+
+def simulate(name, body, workdir):
+    deck = Path(workdir) / f"{name}.spice"
+    deck.write_text(f"* hopnap model: {name}\n{body}\n.end\n")
+    try:
+        run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                             cwd=workdir, timeout=900)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ModelError(f"ngspice did not run {name}: {error}") from None
+    (Path(workdir) / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise ModelError(f"ngspice failed on {name} (exit {run.returncode})")
+    return run.stdout + run.stderr
+
+
+def read_points(text, tag, count, fields):
+    """The rows that a deck echoes as 'tag: value ...', exactly count of them."""
+    error = re.search(r"^\s*error\b.*$", text, re.I | re.M)
+    if error:
+        raise ModelError(f"{tag}: ngspice reported '{error[0].strip()}'")
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith(tag + ":"):
+            continue
+        try:
+            row = tuple(float(value) for value in line.split()[1:])
+        except ValueError:
+            raise ModelError(f"{tag}: cannot read '{line}'") from None
+        if len(row) != fields or not all(map(math.isfinite, row)):
+            raise ModelError(f"{tag}: cannot read '{line}'")
+        rows.append(row)
+    if len(rows) != count:
+        raise ModelError(f"{tag}: {len(rows)} of {count} points in the simulation output")
+    return rows
+
+
+# fits
+
+def least_squares(function, guess, target, iterations=100):
+    """Gauss-Newton fit of function(params) to target, with a numerical Jacobian.
+
+    It has converged once a step no longer lowers the rms residual. The parameters may
+    still creep along the nearly flat valley of Vth against Ispec, which moves no voltage.
+    """
+    params = np.array(guess, dtype=float)
+    last = math.inf
+    for _ in range(iterations):
+        residual = target - function(params)
+        rms = math.sqrt(np.mean(residual ** 2))
+        if not math.isfinite(rms):
+            break
+        if last - rms <= 1e-6 * rms + 1e-12:
+            return params, residual
+        last = rms
+        jacobian = np.empty((len(target), len(params)))
+        for k in range(len(params)):
+            delta = np.zeros(len(params))
+            delta[k] = 1e-7 * max(1.0, abs(params[k]))
+            jacobian[:, k] = (function(params + delta) - function(params - delta)) / (2 * delta[k])
+        params = params + np.linalg.lstsq(jacobian, residual, rcond=None)[0]
+    raise ModelError("the fit did not converge")
+
+
+class Flavour:
+    """EKV device, VGS = Vth + 2 n Vt ln(exp(sqrt(I / Ispec)) - 1).
+
+    Vth and n are linear in temperature and Ispec goes as (T / 300.15 K) ** alpha.
+    """
+
+    def __init__(self, params):
+        self.vth, self.vth_drift, self.n, self.n_drift, self.log_ispec, self.alpha = params
+
+    def parts(self, temp):
+        ratio = (temp + KELVIN) / (T_NOMINAL + KELVIN)
+        return (self.vth + self.vth_drift * (temp - T_NOMINAL),
+                self.n + self.n_drift * (temp - T_NOMINAL),
+                np.exp(self.log_ispec) * ratio ** self.alpha)
+
+    def vgs(self, current, temp):
+        vth, n, ispec = self.parts(temp)
+        return vth + 2 * n * thermal_voltage(temp) * np.log(np.expm1(np.sqrt(current / ispec)))
+
+    def slope(self, current, temp):
+        """dVGS / d(ln I), in V."""
+        step = 1e-3
+        return float(self.vgs(current * math.exp(step), temp)
+                     - self.vgs(current * math.exp(-step), temp)) / (2 * step)
+
+
+def fit_flavour(name, temps, currents, vgs):
+    temps, currents, vgs = (np.asarray(a, dtype=float) for a in (temps, currents, vgs))
+    guess = [np.median(vgs) + 0.1, -1e-3, 1.4, 0.0, math.log(20 * np.median(currents)), 1.0]
+    params, residual = least_squares(lambda p: Flavour(p).vgs(currents, temps), guess, vgs)
+    flavour = Flavour(params)
+    worst = float(np.max(np.abs(residual)))
+    if not 0.8 < flavour.n < 3 or worst > DEVICE_TOLERANCE:
+        raise ModelError(f"the fit of {name} fails (n {flavour.n:.3g}, worst {1e3 * worst:.3g} mV)")
+    return flavour, residual
+
+
+class LoopCurrent:
+    """Oguey's loop, I0 = 2 n m (beta_R^2 / beta_B) (Vt ln K)^2, with beta = mu Cox W / L.
+
+    K, m and the W/L of MR and MB are read from the extracted ref_current, and Vt is kT/q.
+    n mu Cox at 27 C, its temperature exponent and the supply coefficient of I0 are fitted.
+    """
+
+    def __init__(self, groups):
+        mirror = aspect(groups["PD"])
+        self.k = aspect(groups["M2"]) / aspect(groups["M1"]) * aspect(groups["PB"]) / mirror
+        self.m = aspect(groups["PC"]) / mirror
+        self.beta_b = series_aspect(groups["MB"])
+        self.geometry = 2 * self.m * series_aspect(groups["MR"]) ** 2 / self.beta_b
+        self.params = None
+
+    def terms(self, supply, temp):
+        ratio = (temp + KELVIN) / (T_NOMINAL + KELVIN)
+        known = math.log(self.geometry * (thermal_voltage(temp) * math.log(self.k)) ** 2)
+        return [1.0, math.log(ratio), supply - SUPPLIES[0]], known
+
+    def fit(self, points):
+        """Fits (supply, temp, I0) rows, and gives each row's error in %."""
+        rows, known = zip(*(self.terms(s, t) for s, t, _ in points))
+        target = np.log([i for _, _, i in points]) - np.array(known)
+        self.params = np.linalg.lstsq(np.array(rows), target, rcond=None)[0]
+        errors = [100 * (self.current(s, t) / i - 1) for s, t, i in points]
+        if max(map(abs, errors)) > FORMULA_TOLERANCE_PCT:
+            raise ModelError(f"I0 misses its formula by {max(map(abs, errors)):.3g}%")
+        return errors
+
+    def current(self, supply, temp):
+        row, known = self.terms(supply, temp)
+        return math.exp(known + float(np.dot(row, self.params)))
+
+    @property
+    def n_mu_cox(self):
+        return math.exp(self.params[0])
+
+
+class OutputBranch:
+    """VREF = VGS(MS) - VGS(MF), both at the current I = rho I0 that MS copies from MD.
+
+    rho falls short of 1 because MS works at VDS = VREF, a few Vt, against MD's VDS = VG.
+    Weak inversion's (1 - exp(-VDS / Vt)) and drain-induced barrier lowering both take
+    their share. rho is linear in temperature.
+    """
+
+    def __init__(self, slow, fast, temps, ratios):
+        self.slow, self.fast = slow, fast
+        self.rho_drift, self.rho = np.polyfit(np.asarray(temps) - T_NOMINAL, ratios, 1)
+
+    def copy_ratio(self, temp):
+        return self.rho + self.rho_drift * (temp - T_NOMINAL)
+
+    def vref(self, i0, temp):
+        current = i0 * self.copy_ratio(temp)
+        return float(self.slow.vgs(current, temp) - self.fast.vgs(current, temp))
+
+
+def worst_difference(predicted, simulated):
+    """Largest absolute difference of two lists of one length, with its index."""
+    if len(predicted) != len(simulated) or not predicted:
+        raise ModelError("the model and the macro do not cover the same points")
+    differences = [abs(p - s) for p, s in zip(predicted, simulated)]
+    index = max(range(len(differences)), key=differences.__getitem__)
+    return differences[index], index
+
+
+# mismatch
+
+def matching_constants(header):
+    """sigma(Vth) sqrt(W L) of each flavour, in V um, from the kit's global models."""
+    constants = {}
+    for include in re.findall(r"^\.include\s+(\S+)", Path(header).read_text(), re.M):
+        if include.endswith("models_global.spice"):
+            text = Path(include).read_text()
+            for flavour, value in re.findall(r"sw_mm_vth0_sky130_fd_pr__(\w+)\s*=\s*([-+.\deE]+)", text):
+                constants[flavour] = float(value)
+    missing = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"} - constants.keys()
+    if missing:
+        raise ModelError(f"no matching constant for {', '.join(sorted(missing))} in the kit")
+    return constants
+
+
+def sensitivities(slopes, k, overdrive):
+    """dVREF / dVth of each group, from the slopes dVGS / d(ln I) at I0.
+
+    MD sets VG and MS copies MD's current into MF. I0 reaches MD through PO, and a threshold
+    offset in the loop moves I0 through V_R = Vt ln K (M1, M2, PB), through m (PC) or
+    through MR's overdrive against MB's. PD is the reference of every leg.
+    """
+    share = slopes["MF"] / slopes["MS"]
+    per_ln_i0 = slopes["MS"] - slopes["MF"]
+    pair = 2 * per_ln_i0 / (math.log(k) * slopes["M1"])
+    mirror = per_ln_i0 / slopes["PD"]
+    return {
+        "MF": -1.0, "MS": share, "MD": 1 - share,
+        "M1": pair, "M2": -pair,
+        "MB": 2 * per_ln_i0 / overdrive, "MR": -2 * per_ln_i0 / overdrive,
+        "PD": mirror * (2 / math.log(k) + 2), "PB": -2 * mirror / math.log(k),
+        "PC": -mirror, "PO": -mirror,
+    }
+
+
+def mismatch_sigma(groups, constants, sensitivity):
+    """Pelgrom's sigma(Vth) = A / sqrt(W L) of each group, weighted by VREF's sensitivity."""
+    total = 0.0
+    for name, weight in sensitivity.items():
+        flavour = groups[name][0].model
+        total += (weight * constants[flavour] / math.sqrt(area(groups[name]))) ** 2
+    return math.sqrt(total)
+
+
+# run
+
+def run(env, out=print):
+    header, netlist, workdir = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+    corner = (float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
+    text = Path(netlist).read_text()
+    groups = {**current_groups(read_subckt(text, "ref_current")),
+              **output_groups(read_subckt(text, "ref_output"))}
+    preamble = f".include {header}\n.include {netlist}"
+    grid = [(s, t) for s in SUPPLIES for t in TEMPERATURES]
+    figures = {}
+
+    # I0 against its formula
+    points = grid + ([corner] if corner not in grid else [])
+    log = simulate("current", current_deck(preamble, groups, points), workdir)
+    rows = read_points(log, "current", len(points), 3)
+    if {(s, t) for s, t, _ in rows} != set(points):
+        raise ModelError("current: the points are not the ones asked for")
+    if min(i for _, _, i in rows) <= 0:
+        raise ModelError("current: the loop did not start")
+    on_grid = [r for r in rows if (r[0], r[1]) in grid]
+    loop = LoopCurrent(groups)
+    errors = loop.fit(on_grid)
+    figures["i0_simulated_na"] = 1e9 * next(i for s, t, i in rows if (s, t) == corner)
+    figures["i0_formula_na"] = 1e9 * loop.current(*corner)
+    figures["i0_formula_worst_error_pct"] = max(map(abs, errors))
+    figures["i0_n_mu_cox_ua_per_v2"] = 1e6 * loop.n_mu_cox
+    figures["i0_temperature_exponent"] = loop.params[1]
+    figures["i0_supply_coefficient_pct_per_v"] = 100 * loop.params[2]
+
+    # threshold pair in place
+    centres = {t: float(np.mean([i for _, tt, i in on_grid if tt == t])) for t in TEMPERATURES}
+    log = simulate("devices", device_deck(preamble, groups, corner[0], centres), workdir)
+    rows = read_points(log, "device", len(TEMPERATURES) * len(CURRENT_STEPS), 7)
+    temps, fed, copied, vg, vref_bench, vk, vp = (np.array(c) for c in zip(*rows))
+    slow, slow_residual = fit_flavour("MS", temps, copied, vg)
+    fast, fast_residual = fit_flavour("MF", temps, copied, vg - vref_bench)
+    branch = OutputBranch(slow, fast, temps, copied / fed)
+    figures["pair_fit_worst_residual_mv"] = 1e3 * np.max(np.abs(slow_residual - fast_residual))
+    for name, flavour in (("svt", slow), ("lvt", fast)):
+        figures[f"vth_{name}_mv"] = 1e3 * flavour.vth
+        figures[f"vth_{name}_drift_uv_per_c"] = 1e6 * flavour.vth_drift
+        figures[f"n_{name}"] = flavour.n
+        figures[f"ispec_{name}_na"] = 1e9 * math.exp(flavour.log_ispec)
+        figures[f"ispec_{name}_exponent"] = flavour.alpha
+    figures["ms_copy_ratio"] = branch.copy_ratio(corner[1])
+
+    # model against the macro
+    predicted = [branch.vref(loop.current(s, t), t) for s, t in grid]
+    log = simulate("macro", macro_deck(preamble, grid, corner), workdir)
+    rows = read_points(log, "macro", len(grid), 3)
+    noise = {int(index): value for index, value in read_points(log, "noise", len(NOISE_BANDS), 2)}
+    if [(s, t) for s, t, _ in rows] != grid or sorted(noise) != list(range(len(NOISE_BANDS))):
+        raise ModelError("macro: the points are not the ones asked for")
+    simulated = [v for _, _, v in rows]
+    for (s, t), p, v in zip(grid, predicted, simulated):
+        out(f"VREF at {s} V and {t:g} C: model {1e3 * p:.3f} mV, macro {1e3 * v:.3f} mV")
+    figures["vref_error_mv"] = 1e3 * worst_difference(predicted, simulated)[0]
+    vref = branch.vref(loop.current(*corner), corner[1])
+    figures["vref_model_mv"] = 1e3 * vref
+    sweep = [branch.vref(loop.current(corner[0], t), t) for t in np.arange(0.0, 70.1, 2.5)]
+    figures["tc_model_ppm"] = 1e6 * (max(sweep) - min(sweep)) / (np.mean(sweep) * 70)
+
+    # mismatch at the run's corner
+    i0, temp = loop.current(*corner), corner[1]
+    nearest = temps == min(TEMPERATURES, key=lambda t: abs(t - temp))
+    slopes = {"MS": slow.slope(i0, temp), "MF": fast.slope(i0, temp)}
+    for name, column in (("M1", vk), ("PD", corner[0] - vp)):
+        slopes[name] = float(np.polyfit(np.log(fed[nearest]), column[nearest], 1)[0])
+    overdrive = slow.parts(temp)[1] * math.sqrt(2 * loop.m * i0 / (loop.n_mu_cox * loop.beta_b))
+    sensitivity = sensitivities(slopes, loop.k, overdrive)
+    sigma = mismatch_sigma(groups, matching_constants(header), sensitivity)
+    for name in ("MS", "MD", "MF"):
+        figures[f"sensitivity_{name.lower()}"] = sensitivity[name]
+    figures["vref_per_ln_i0_mv"] = 1e3 * (slopes["MS"] - slopes["MF"])
+    figures["mismatch_sigma_over_mean_pct"] = 100 * sigma / vref
+
+    for index, (name, _, _) in enumerate(NOISE_BANDS):
+        figures[f"dotnoise_estimate_{name}_uv_rms"] = 1e6 * noise[index]
+    return figures
+
+
+def main():
+    try:
+        figures = run(os.environ)
+    except (ModelError, KeyError, OSError, np.linalg.LinAlgError) as error:
+        print(f"hopnap model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"hopnap model: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,188 @@
+"""Tests of the fits, the parsers and the worst-difference pick of model/hopnap_model.py."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+sys.path.insert(0, str(ROOT / "model"))
+import hopnap_model as model  # noqa: E402
+
+NETLIST = (CASES / "cells.spice").read_text()
+TEMPS = np.repeat(model.TEMPERATURES, len(model.CURRENT_STEPS))
+CURRENTS = np.tile([15e-9 * step for step in model.CURRENT_STEPS], len(model.TEMPERATURES))
+K_OVER_Q = 1.380649e-23 / 1.602176634e-19
+
+
+def vt(temp):
+    return K_OVER_Q * (temp + 273.15)
+
+
+def ekv(truth, currents, temps):
+    """VGS of an EKV device with Vth and n linear in temperature and Ispec as T ** alpha."""
+    vth, vth_drift, n, n_drift, ispec, alpha = truth
+    vth = vth + vth_drift * (temps - 27)
+    n = n + n_drift * (temps - 27)
+    ispec = ispec * ((temps + 273.15) / 300.15) ** alpha
+    return vth + 2 * n * vt(temps) * np.log(np.exp(np.sqrt(currents / ispec)) - 1)
+
+
+def canned(name, body, workdir):
+    return (CASES / f"{name}.log").read_text()
+
+
+@pytest.fixture
+def environment(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {CASES / 'models_global.spice'}\n.temp 27\n")
+    monkeypatch.setattr(model, "simulate", canned)
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(CASES / "cells.spice"),
+            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.55", "SIGNOFF_TEMP": "27"}
+
+
+# synthetic devices
+
+@pytest.mark.parametrize("truth", [
+    (0.46, -0.5e-3, 1.33, -0.8e-3, 450e-9, 0.7),
+    (0.62, -0.9e-3, 1.55, 0.5e-3, 650e-9, 0.3),
+])
+def test_device_gives_back_its_threshold_and_slope(truth):
+    vgs = ekv(truth, CURRENTS, TEMPS)
+    flavour, residual = model.fit_flavour("synthetic", TEMPS, CURRENTS, vgs)
+    assert flavour.vth == pytest.approx(truth[0], abs=2e-3)
+    assert flavour.vth_drift == pytest.approx(truth[1], abs=0.1e-3)
+    assert flavour.n == pytest.approx(truth[2], rel=0.02)
+    assert flavour.n_drift == pytest.approx(truth[3], abs=0.2e-3)
+    assert math.exp(flavour.log_ispec) == pytest.approx(truth[4], rel=0.1)
+    assert np.max(np.abs(residual)) < 1e-6
+    assert flavour.vgs(20e-9, 50.0) == pytest.approx(ekv(truth, 20e-9, 50.0), abs=1e-6)
+
+
+def test_slope_is_n_vt_in_weak_inversion():
+    flavour = model.Flavour((0.5, 0.0, 1.4, 0.0, math.log(1e-6), 0.0))
+    assert flavour.slope(1e-12, 27.0) == pytest.approx(1.4 * vt(27.0), rel=1e-3)
+
+
+def test_device_fit_that_does_not_hold_fails():
+    vgs = ekv((0.46, -0.5e-3, 1.33, 0.0, 450e-9, 0.7), CURRENTS, TEMPS)
+    vgs[3] += 0.02
+    with pytest.raises(model.ModelError):
+        model.fit_flavour("kinked", TEMPS, CURRENTS, vgs)
+
+
+def test_loop_current_gives_back_its_constants():
+    loop = model.LoopCurrent(model.current_groups(model.read_subckt(NETLIST, "ref_current")))
+    assert loop.k == pytest.approx(8.0)
+    assert loop.m == pytest.approx(1.0)
+    assert loop.geometry == pytest.approx(2 * (0.5 / 60) ** 2 / (0.6 / 120))
+    n_mu_cox = 90e-6
+    points = []
+    for supply in model.SUPPLIES:
+        for temp in model.TEMPERATURES:
+            current = (n_mu_cox * 2 * (0.5 / 60) ** 2 / (0.6 / 120) * (vt(temp) * math.log(8)) ** 2
+                       * ((temp + model.KELVIN) / 300.15) ** -1.2 * (1 + 0.012 * (supply - 1.3)))
+            points.append((supply, temp, current))
+    loop.fit(points)
+    assert loop.n_mu_cox == pytest.approx(n_mu_cox, rel=1e-3)
+    assert loop.params[1] == pytest.approx(-1.2, abs=0.01)
+    assert loop.params[2] == pytest.approx(0.012, rel=0.05)
+    assert loop.current(1.55, 27.0) == pytest.approx(points[1][2] * (1 + 0.012 * 0.25), rel=1e-3)
+
+
+# groups from the extracted netlist
+
+def test_groups_follow_the_netlist():
+    loop = model.current_groups(model.read_subckt(NETLIST, "ref_current"))
+    pair = model.output_groups(model.read_subckt(NETLIST, "ref_output"))
+    counts = {name: len(units) for name, units in {**loop, **pair}.items()}
+    assert counts == {"M1": 1, "M2": 8, "MR": 3, "MB": 6, "PD": 2, "PB": 2, "PC": 2,
+                      "MF": 4, "MFK": 1, "MS": 2, "MD": 2, "PO": 2, "POC": 2}
+    assert model.area(pair["MF"]) == pytest.approx(56.0)
+
+
+def test_half_mf_moves_the_group():
+    text = NETLIST.replace("X2 nf vg VREF VREF", "X2 VREF VREF VREF VREF")
+    text = text.replace("X3 nf vg VREF VREF", "X3 VREF VREF VREF VREF")
+    assert len(model.output_groups(model.read_subckt(text, "ref_output"))["MF"]) == 2
+
+
+def test_missing_cell_or_group_fails():
+    with pytest.raises(model.ModelError):
+        model.read_subckt(NETLIST.replace(".ends ref_output", ""), "ref_output")
+    with pytest.raises(model.ModelError):
+        model.output_groups(model.read_subckt(NETLIST.replace("nfet_01v8_lvt", "nfet_01v8"),
+                                              "ref_output"))
+
+
+# worst difference
+
+@pytest.mark.parametrize("predicted, simulated, index", [
+    ([0.1310, 0.1325, 0.1300], [0.1312, 0.1320, 0.1301], 1),
+    ([0.1300, 0.1325, 0.1310], [0.1301, 0.1320, 0.1312], 1),
+    ([0.1320, 0.1312], [0.1325, 0.1310], 0),
+    ([0.1312, 0.1320], [0.1310, 0.1325], 1),
+])
+def test_worst_difference_in_both_orders(predicted, simulated, index):
+    worst, at = model.worst_difference(predicted, simulated)
+    assert at == index
+    assert worst == pytest.approx(0.0005)
+
+
+def test_worst_difference_of_unequal_lists_fails():
+    with pytest.raises(model.ModelError):
+        model.worst_difference([0.131, 0.132], [0.131])
+
+
+# simulation output
+
+def test_canned_run_gives_the_figures(environment):
+    lines = []
+    figures = model.run(environment, out=lines.append)
+    assert figures["vref_error_mv"] == pytest.approx(0.0742, abs=0.002)
+    assert figures["i0_simulated_na"] == pytest.approx(15.1235, rel=1e-4)
+    assert figures["i0_formula_na"] == pytest.approx(15.12, rel=0.005)
+    assert figures["vref_model_mv"] == pytest.approx(131.70, abs=0.05)
+    assert figures["sensitivity_mf"] == -1.0
+    assert 0.5 < figures["mismatch_sigma_over_mean_pct"] < 1.5
+    assert figures["dotnoise_estimate_0p1_10hz_uv_rms"] == pytest.approx(9.92285)
+    assert len(lines) == 6
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("macro", "macro: 1.8 70.0 0.131804\n", ""),
+    ("macro", "0.131804", "0.1318.04"),
+    ("macro", "noise: 1 4.61219E-05", "noise: 1"),
+    ("current", "current: 1.55 27.0 1.51235E-08\n", ""),
+    ("current", "1.51235E-08", "nan"),
+    ("current", "current: 1.55 27.0", "current: 1.3 27.0"),
+    ("macro", "macro: 1.8 70.0", "macro: 1.8 27.0"),
+    ("devices", "device: 70.0", "Error: no such vector vms\ndevice: 70.0"),
+])
+def test_missing_or_garbled_output_fails(environment, monkeypatch, name, old, new):
+    def broken(deck, body, workdir):
+        text = canned(deck, body, workdir)
+        return text.replace(old, new) if deck == name else text
+
+    assert old in (CASES / f"{name}.log").read_text()
+    monkeypatch.setattr(model, "simulate", broken)
+    with pytest.raises(model.ModelError):
+        model.run(environment, out=lambda line: None)
+
+
+def test_failed_ngspice_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(model.ModelError):
+        model.simulate("macro", "v1 a 0 1", tmp_path)
+
+
+def test_command_exits_non_zero_without_its_netlist(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.55")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert model.main() == 1

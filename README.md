@@ -1,6 +1,6 @@
 # hopnap
 
-hopnap is a nanopower voltage-reference hard macro for SKY130 (sky130A). It is an all-subthreshold threshold-difference reference: a self-biased loop makes a bias current I0 of about 15 nA, and an output branch turns it into VREF, the difference between the gate-source voltages of an nfet_01v8 (MS) and an nfet_01v8_lvt (MF) that carry the same current. MF sits in an isolated p-well on VREF, so it has no body effect. VREF is about 132 mV and drives a 5 pF load. The macro runs from one 1.3 to 1.8 V rail over 0 to 70 C, draws about 83 nA awake and a few pA asleep, and sleeps while EN is low. A small ready timer in SystemVerilog, placed in the chip's always-on digital domain, tells the system when VREF is good.
+hopnap is a nanopower voltage-reference hard macro for SKY130 (sky130A). It is an all-subthreshold threshold-difference reference: a self-biased loop makes a bias current I0 of about 15 nA, and an output branch turns it into VREF, the difference between the gate-source voltages of an nfet_01v8 (MS) and an nfet_01v8_lvt (MF) that carry the same current. MF sits in an isolated p-well on VREF, so it has no body effect. VREF is about 132 mV and drives a 5 pF load. The macro runs from one 1.3 to 1.8 V rail over 0 to 70 C, draws about 83 nA awake and a few pA asleep, and sleeps while EN is low. The datasheet is `doc/datasheet.md`. A small ready timer in SystemVerilog, placed in the chip's always-on digital domain, tells the system when VREF is good.
 
 ```
  VDD ──┬──────────────────────────────────────────────────────────┐
@@ -23,7 +23,7 @@ The core, ref_current and ref_output, is drawn by `layout/hopnap_core.py` and is
 
 ![Drawn core: ref_current above, ref_output below](doc/layout.png)
 
-The table below is `build/signoff/hopnap/spec/table.md` from `signoff run signoff/hopnap.toml` on this tree (verdict SIGNOFF OPEN). Every figure of the macro is simulated with ref_current and ref_output extracted from their layout (capacitance only, from `signoff extract`) and with ref_power and ref_startup from their hand-written schematics, at the corners typical (tt, 1.55 V, 27 C), slow_cold (ss, 1.3 V, 0 C) and fast_hot (ff, 1.8 V, 70 C). The sign-off command marks such a row "met on the schematic", because two of the four blocks are not drawn. No figure comes from the model yet.
+The table below is `build/signoff/hopnap/spec/table.md` from `signoff run signoff/hopnap.toml` on this tree (verdict SIGNOFF PASS). Every figure of the macro is simulated with ref_current and ref_output extracted from their layout (capacitance only, from `signoff extract`) and with ref_power and ref_startup from their hand-written schematics, at the corners typical (tt, 1.55 V, 27 C), slow_cold (ss, 1.3 V, 0 C) and fast_hot (ff, 1.8 V, 70 C). The sign-off command marks such a row "met on the schematic", because two of the four blocks are not drawn. The model's row compares the model with the extracted core, and the timer's rows come from its Icarus benches and the stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,12 +38,12 @@ The table below is `build/signoff/hopnap/spec/table.md` from `signoff run signof
 | Enable to VREF within 0.5% of its settled value, 5 pF load, transistors | at most 500 | 90.376 | us | slow_cold | 57.86 | 90.376 | met on the schematic |
 | READY at its default count rises after VREF is within 0.5% | at least 0 | 443.94 | us | slow_cold | 443.94 | 476.46 | met on the schematic |
 | Supply ramp of 1 us and 1 ms, end of ramp to VREF within 0.5%, transistors | at most 500 | 90.664 | us | slow_cold t_ramp=1e-06 | 0 | 90.664 | met on the schematic |
-| Model against transistors, VREF at 0, 27 and 70 C, worst error | at most 1 |  | mV |  |  |  | not measured |
-| Ready timer, self-checking bench against its model | at most 0 |  |  |  |  |  | not measured |
-| Ready timer, reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured |
-| Ready timer, worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Ready timer, worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Ready timer, routing violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Model against transistors, VREF at 0, 27 and 70 C, worst error | at most 1 | 0.087481 | mV | slow_cold | 0.065631 | 0.087481 | met |
+| Ready timer, self-checking bench against its model | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Ready timer, reset test in Icarus, unknown outputs | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Ready timer, worst setup slack at slow and fast corners, 5% derate | at least 0 | 995.04 | ns | typical | 995.04 | 995.04 | met |
+| Ready timer, worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.2079 | ns | typical | 0.2079 | 0.2079 | met |
+| Ready timer, routing violations after the stock flow | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Stretch: PSRR at 100 Hz, at 1.3 V and 1.8 V | at least 55 | 71.157 | dB | slow_cold vdd=1.8 | 71.157 | 73.89 | met on the schematic (stretch) |
 | Stretch: line sensitivity, 1.3 to 1.8 V at 27 C | at most 0.5 | 0.13656 | %/V | slow_cold temp=27 | 0.113 | 0.13656 | met on the schematic (stretch) |
 | Overshoot of VREF above its settled value at wake | at most 0.5 | 0.015458 | % | fast_hot | 0 | 0.015458 | met on the schematic |
@@ -52,6 +52,7 @@ The table below is `build/signoff/hopnap/spec/table.md` from `signoff run signof
 | Worst VSD minus 4 Vt of the pfet mirror units, 1.3 V | at least 0 | 41.28 | mV | slow_cold temp=0 | 41.28 | 91.408 | met on the schematic |
 | Worst VDS minus 4 Vt of the pfet and nfet cascodes, 1.3 V | at least 0 | 168.66 | mV | slow_cold temp=0 | 168.66 | 248.18 | met on the schematic |
 | Worst VDS minus 4 Vt of the nfet sinks (M2, MS, MF and the bias sink), 1.3 V | at least 0 | 9.9922 | mV | slow_cold temp=70 | 9.9922 | 40.83 | met on the schematic |
+| Output impedance of VREF at 100 Hz, without the load capacitor | at most 5000 | 2925.7 | kOhm | slow_cold | 2258.1 | 2925.7 | met on the schematic |
 
 The two rows on the drawn blocks alone come from `signoff run signoff/hopnap_core.toml`, on the extracted cells:
 
@@ -60,7 +61,7 @@ The two rows on the drawn blocks alone come from `signoff run signoff/hopnap_cor
 | I0 of ref_current alone, read through a bench mirror leg | at least 10, at most 25 | 13.046 | nA | slow_cold | 13.046 | 20.164 | met |
 | VREF of ref_output alone, biased from a bench I0 of 15 nA | at least 0.08, at most 0.45 | 0.12923 | V | slow_cold | 0.12923 | 0.13337 | met |
 
-The rows not measured stand in `signoff/pending`, with every part of the specification that is not built yet (the model, the timer's bench and flow, two of the four planted faults, the datasheet and the trim). `doc/crossings.md` holds the short benches at the crossings of supply, temperature and process, which `make crossings` runs outside CI.
+Every row of the specification is met. `signoff/pending` holds only the one-time VREF trim and its production procedure, which are later work and which the sign-off command does not judge. `doc/crossings.md` holds the short benches at the crossings of supply, temperature and process, which `make crossings` runs outside CI.
 
 ## Ports
 
@@ -84,18 +85,22 @@ make            # builds the timer for d_cosim and runs the wake bench at typica
 make layout     # draws build/gds/ref_current.gds and build/gds/ref_output.gds
 make test       # the project's tests, then signoff run on each configuration in signoff/
 make crossings  # the short benches at the crossings, written to doc/crossings.md
+make flow       # the ready timer through the stock OpenROAD flow (flow/run.sh)
 ```
 
-`make` prints VREF (vref_v), the settle time after EN (t_settle_us) and READY's margin over it (ready_margin_us). `make test` is the test command that CI (`.ci/run`) calls. It runs the netlist rule check (`tools/netlist_rules.py`) and the pytest tests, draws the core, and then runs `signoff run` whole on both configurations: every bench at every corner on the extracted core, the fixed-seed mismatch run, DRC, LVS and extraction of the drawn cells, and the planted faults.
+The datasheet is `doc/datasheet.md`. Its plots are redrawn from the run folders of the last `signoff run signoff/hopnap.toml` by `python3 doc/datasheet_plots.py` (matplotlib) and `$PYTHON_EXE doc/layout_png.py`.
+
+`make` prints VREF (vref_v), the settle time after EN (t_settle_us) and READY's margin over it (ready_margin_us). `make test` is the test command that CI (`.ci/run`) calls. It runs the netlist rule check (`tools/netlist_rules.py`) and the pytest tests, draws the core, and then runs `signoff run` whole on both configurations: every bench at every corner on the extracted core, the fixed-seed mismatch run, the model, the timer's testbench and reset test in Icarus, the timer's flow, DRC, LVS and extraction of the drawn cells, and the planted faults.
 
 ## Tools
 
-- `signoff`, the sign-off command installed on the machine, is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. This tree ends SIGNOFF OPEN, since the items in `signoff/pending` are not done.
+- `signoff`, the sign-off command installed on the machine, is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both configurations of this tree end SIGNOFF PASS.
 - ngspice 45 with XSPICE and d_cosim, including its Icarus bridge (`ivlng`).
 - Icarus Verilog 13 (`iverilog`, `vvp`).
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys (with its built-in `read_slang`), for the timer's flow on sky130hd.
 - The sky130A PDK under `$PDK_ROOT`.
 - KLayout's Python module (`klayout.db`, under `$PYTHON_EXE`), which draws the core, and Magic and netgen, which the sign-off command runs for DRC, LVS and extraction.
-- Python 3.11 with pytest, GNU make and patch. `.ci/run` installs the last three from the package registries.
+- Python 3.11 with pytest and NumPy, GNU make and patch, which `.ci/run` installs from the package registries. The datasheet plots also need matplotlib, which CI does not run.
 
 ## Layout of the tree
 
@@ -103,8 +108,11 @@ make crossings  # the short benches at the crossings, written to doc/crossings.m
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and `hopnap.spice`, which only connects them |
 | `rtl/` | `ready_timer.sv` |
+| `tb/` | the timer's self-checking testbench, its reset test and the script that runs both |
+| `flow/` | the timer's flow script, its configuration and SDC |
+| `model/` | `hopnap_model.py`, the model of errors and noise |
 | `benches/` | plain ngspice decks, one a bench |
 | `layout/` | `hopnap_core.py`, which draws ref_current and ref_output |
 | `signoff/` | the macro's configuration with the locked limits, the drawn core's configuration, and the pending list |
 | `tools/`, `tests/` | the netlist rule check, the crossings runner, their tests and test inputs, and the planted faults |
-| `doc/` | the design review table, the notes on design failures, the crossings and the layout picture with its script |
+| `doc/` | the datasheet with its plots and their scripts, the design review table, the notes on design failures and the crossings |

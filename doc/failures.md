@@ -55,3 +55,15 @@ Fix: MF and its cascode MFK sit in an isolated p-well on VREF, inside a deep n-w
 The first extraction of ref_output showed a net named net_0_5_0_9 in place of VDDA on the PO leg's first pfet dummy. A tap strip's met1 rail starts about 0.27 um inside the strip's own end, past its contacts, and the dummy's source column sat right at the strip's start, so it missed the rail.
 
 Fix: the PO leg's n-tap strip starts 0.3 um before the first dummy, and the dummy's source column lands on the rail. LVS of ref_output now matches every device and port.
+
+## The model read VREF 0.63 mV low at 70 C
+
+The first model took MS's current equal to MD's, since both have their gate on VG. MS's drain is VREF, about 130 mV, while MD's drain is VG, so MS carries only 0.953 to 0.968 of MD's current, through the VDS term of weak inversion and drain-induced barrier lowering. The model's VREF then missed the macro by up to 0.63 mV at 70 C, close to the 1 mV limit.
+
+Fix: the model fits this ratio, linear in temperature, from its bench copy of the output branch. Its worst error against the extracted core is now 0.087 mV.
+
+## The reset test saw READY unknown with a correct timer
+
+With RST_N low from its declaration, Icarus gave the asynchronous clear no falling edge to act on, so READY stayed unknown until the first clock edge at 15.3 us, and the test counted 15 unknown samples on the clean RTL. In silicon the clear is a level and acts at once.
+
+Fix: the reset test leaves RST_N unknown for 1 ns after power-up, as a supply that is still rising would, and then drives it low, which gives the clear its edge. It reports no unknown output on the clean RTL and 778 on a copy of the timer without its reset.
