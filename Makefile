@@ -23,7 +23,7 @@ rtl: $(BUILD)/ready_timer.vvp
 $(BUILD)/ready_timer.vvp: rtl/ready_timer.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s ready_timer -o $@ $<
 
-wake: rtl
+wake: rtl layout
 	$(SIGNOFF) sim signoff/hopnap.toml wake --corner typical
 
 rules:
@@ -34,7 +34,7 @@ layout:
 	$(PYTHON_EXE) layout/hopnap_core.py $(BUILD)/gds
 
 # short benches at the crossings of supply, temperature and process, outside CI
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) tools/crossings.py
 
 # project tests, then the whole sign-off of every configuration

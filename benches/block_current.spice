@@ -1,5 +1,7 @@
 * ref_current alone: I0 read through a bench copy of one mirror leg
 
+.include process.inc
+
 * supply and controls
 vdda vdda 0 {vdd}
 vsleep sleep 0 0

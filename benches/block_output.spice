@@ -1,5 +1,7 @@
 * ref_output alone: VREF with its mirror and cascode gates biased from I0 by the bench
 
+.include process.inc
+
 * supply and controls
 vdda vdda 0 {vdd}
 vsleep sleep 0 0

@@ -1,5 +1,6 @@
 * hopnap supply current, awake and asleep
 .include ../spice/hopnap.spice
+.include process.inc
 
 * supply
 vsup vsup 0 {vdd}

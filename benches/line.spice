@@ -1,6 +1,7 @@
 * hopnap line: VREF over a 1.3 to 1.8 V supply, and saturation margins at 1.3 V
 
 .include ../spice/hopnap.spice
+.include process.inc
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 10

@@ -1,5 +1,6 @@
 * hopnap VREF under device mismatch, one sample a run
 .include ../spice/hopnap.spice
+.include process.inc
 
 * supply
 vsup vsup 0 {vdd}

@@ -1,5 +1,6 @@
 * hopnap supply rejection at 100 Hz
 .include ../spice/hopnap.spice
+.include process.inc
 
 * supply, with the AC stimulus
 vsup vsup 0 dc {vdd} ac 1

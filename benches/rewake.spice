@@ -1,6 +1,7 @@
 * hopnap rewake: wake, then EN low for 5 us between two clock edges
 
 .include ../spice/hopnap.spice
+.include process.inc
 
 .param vccd=1.8
 .param tclk={1/32768}

@@ -1,5 +1,6 @@
 * hopnap start-up on a supply ramp, against a reference instance
 .include ../spice/hopnap.spice
+.include process.inc
 
 * timing
 .param t_ramp=1e-3

@@ -1,6 +1,7 @@
 * hopnap tc: VREF over 0 to 70 C, box method
 
 .include ../spice/hopnap.spice
+.include process.inc
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 10

@@ -1,6 +1,7 @@
 * hopnap wake: asleep, EN rises at 20 us, READY from the ready timer
 
 .include ../spice/hopnap.spice
+.include process.inc
 
 .param vccd=1.8
 .param tclk={1/32768}

@@ -1,5 +1,6 @@
 * hopnap output impedance of VREF, without its load capacitor
 .include ../spice/hopnap.spice
+.include process.inc
 
 * supply and enable
 vsup vsup 0 {vdd}
