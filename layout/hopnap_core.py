@@ -28,10 +28,13 @@ XMC2_SIZE = (4, 1)
 XNS_SIZE = (1, 4)
 XPW_SIZE = (0.42, 8)
 
-# ref_output unit counts
-MD_UNITS = 2
-MS_UNITS = 2
-MF_UNITS = 4
+# ref_output threshold row, left to right, one unit a pocket
+# D is an end dummy. TF and TS are four slots kept for the trim cells, two beside
+# MF on VREF and two beside MS on VSS, and hold dummies until then. The pockets
+# of D, MF and TF are on VREF, the others on VSS.
+THRESHOLD_ROW = ["D", "MF", "MD", "MS", "MF", "TF", "TS", "TS", "TF", "MF", "MS", "MD", "MF", "D"]
+VREF_POCKETS = {"D", "MF", "TF"}
+MF_UNITS = THRESHOLD_ROW.count("MF")
 PO_UNITS = 2
 POC_FINGERS = 2
 OUTPUT_CLAMPS = ["KH2", "KH1", "KR2", "KR1", "KG2", "KG1"]
@@ -82,19 +85,23 @@ DNWELL_INSIDE = 1030
 LI_LENGTH = 350
 MET1_LENGTH = 370
 
-# ref_output band heights above the deep n-well bottom, in um
+# ref_output heights above the deep n-well bottom, in um
 WELL_TAP_Y = DNWELL_INSIDE / 1000 + 0.6
-TRACK_Y = WELL_TAP_Y + 0.5
-ROW_Y = TRACK_Y + 0.5
-CASCODE_Y = ROW_Y + 2.4
-WELL_TOP = CASCODE_Y + MFK_W + 1.1 + DNWELL_INSIDE / 1000
+ROW_Y = WELL_TAP_Y + 0.7
+VREF_Y = ROW_Y + 0.35
+NF_Y = ROW_Y + 1.05
+GATE_Y = ROW_Y + PAIR_W + 0.32
+VDDA_Y = ROW_Y + 3.3
+NPO_Y = 7.0
+WELL_TOP = ROW_Y + MFK_W + 0.9 + DNWELL_INSIDE / 1000
 PO_Y = 0.9
 
 # ref_output spacings, in um
 GAP = UNIT_GAP / 1000
-WELL_MARGIN = 0.6
+POCKET_MARGIN = 0.5
+POCKET_STRIP = 0.9
+DNWELL_CLEARANCE = 4.6
 RING_CLEARANCE = 1.0
-PO_CLEARANCE = 1.5
 
 # half a via pad, and the width of a met1 riser, in um
 PAD = 0.16
@@ -264,26 +271,33 @@ def tap_strip(cell, x0, x1, y, kind="p"):
     return um(rect(cell, "met1", mcons.enlarged(60, 60)))
 
 
-# isolated p-well
+# deep n-well row
 
-def isolated_well(cell, x0, y0, x1, y1):
-    """Deep n-well from (x0, y0) to (x1, y1), ringed by n-well with n-taps top and bottom.
+def threshold_well(cell, x0, y0, x1, y1, pockets):
+    """Deep n-well from (x0, y0) to (x1, y1), all n-well but for p-well pockets.
 
-    Returns the inner p-well box and the met1 rails of the two n-tap strips, in um.
+    pockets are (left, right) pairs in um, inside the ring, each as tall as the ring's
+    hole. Returns the pocket boxes and the met1 rails of the n-tap strips, in um.
     """
     deep = db.Box(nm(x0), nm(y0), nm(x1), nm(y1))
     rect(cell, "dnwell", deep)
     outer = deep.enlarged(DNWELL_OUTSIDE, DNWELL_OUTSIDE)
     inner = deep.enlarged(-DNWELL_INSIDE, -DNWELL_INSIDE)
-    for box in (db.Box(outer.left, inner.top, outer.right, outer.top),
-                db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-                db.Box(outer.left, outer.bottom, inner.left, outer.top),
-                db.Box(inner.right, outer.bottom, outer.right, outer.top)):
-        rect(cell, "nwell", box)
+    assert nm(pockets[0][0]) >= inner.left and nm(pockets[-1][1]) <= inner.right
+
+    # ring bands, then the strips between pockets
+    rect(cell, "nwell", db.Box(outer.left, inner.top, outer.right, outer.top))
+    rect(cell, "nwell", db.Box(outer.left, outer.bottom, outer.right, inner.bottom))
+    lefts = [outer.left] + [nm(right) for _, right in pockets]
+    rights = [nm(left) for left, _ in pockets] + [outer.right]
+    for left, right in zip(lefts, rights):
+        rect(cell, "nwell", db.Box(left, outer.bottom, right, outer.top))
+
     offset = (DNWELL_INSIDE - DNWELL_OUTSIDE) / 2000
     rails = [tap_strip(cell, x0, x1, y1 - offset, "n"),
              tap_strip(cell, x0, x1, y0 + offset, "n")]
-    return um(inner), rails
+    holes = [(left, inner.bottom / 1000, right, inner.top / 1000) for left, right in pockets]
+    return holes, rails
 
 
 # wiring
@@ -588,76 +602,82 @@ def ref_current():
 def ref_output():
     layout = new_layout("ref_output")
     cell = layout.top_cell()
-    pitch = unit_pitch(PAIR_L)
     inset = DNWELL_INSIDE / 1000
-    gate_y = ROW_Y + PAIR_W + 0.32
+    outside = DNWELL_OUTSIDE / 1000
+    pair_span = 2 * SOURCE_LENGTH / 1000 + PAIR_L
+    cascode_span = 2 * SOURCE_LENGTH / 1000 + MFK_L
 
     # x plan
     po_x = 0.8
     po_units = [("dummy", PO_L)] + [("po", PO_L)] * PO_UNITS + [("dummy", PO_L)]
     po_units += [("poc", POC_L)] * POC_FINGERS
     po_end = po_x + sum(unit_pitch(length) for _, length in po_units) - GAP
-    side = ["dummy"] + ["md"] * (MD_UNITS // 2) + ["ms"] * (MS_UNITS // 2) + ["dummy"]
-    side_width = len(side) * pitch - GAP
-    left_x = po_end + NWELL_ENCLOSURE / 1000 + PO_CLEARANCE
-    well_x0 = left_x + side_width + RING_CLEARANCE + DNWELL_OUTSIDE / 1000
-    inner_x = well_x0 + inset + WELL_MARGIN
-    well_x1 = inner_x + (MF_UNITS + 2) * pitch - GAP + WELL_MARGIN + inset
-    right_x = well_x1 + DNWELL_OUTSIDE / 1000 + RING_CLEARANCE
-    clamp_x = right_x + len(side) * pitch
+    well_x0 = snap(po_end + NWELL_ENCLOSURE / 1000 + DNWELL_CLEARANCE)
+    pockets = []
+    x = well_x0 + inset
+    for span in [cascode_span] + [pair_span] * len(THRESHOLD_ROW):
+        width = span + 2 * POCKET_MARGIN
+        pockets.append((snap(x), snap(x + width)))
+        x += width + POCKET_STRIP
+    well_x1 = snap(pockets[-1][1] + inset)
+    clamp_x = snap(well_x1 + outside + RING_CLEARANCE)
     clamp_end = clamp_x + len(OUTPUT_CLAMPS) * unit_pitch(CLAMP_UNIT[1]) - GAP
 
-    # isolated p-well with its VREF tap
-    inner, rings = isolated_well(cell, well_x0, 0, well_x1, WELL_TOP)
-    vref_rail = tap_strip(cell, inner[0] + 0.5, inner[2] - 0.5, WELL_TAP_Y, "p")
+    # deep n-well on VREF, ring rails tied down both sides
+    # Every pocket couples to the deep n-well through its junction, so the n-well
+    # goes to VREF and never to VDDA, to keep the supply off VREF.
+    pockets, rings = threshold_well(cell, well_x0, 0, well_x1, WELL_TOP, pockets)
+    risers = [strap(cell, "met1", x, rings[1][1], x + 0.3, rings[0][3])
+              for x in (well_x0 + 0.15, well_x1 - 0.45)]
+    vref_x = [centre_x(box) for box in risers]
+    for x in vref_x:
+        via(cell, x, VREF_Y)
 
-    # ring rails tied down both sides
-    for x in (well_x0 + 0.15, well_x1 - 0.45):
-        strap(cell, "met1", x, rings[1][1], x + 0.3, rings[0][3])
+    # pocket taps
+    taps = [tap_strip(cell, left + 0.2, right - 0.2, WELL_TAP_Y, "p") for left, _, right, _ in pockets]
+    vss_x = []
 
-    # substrate taps
-    left_rail = tap_strip(cell, left_x, left_x + side_width, WELL_TAP_Y, "p")
-    right_rail = tap_strip(cell, right_x, clamp_end, WELL_TAP_Y, "p")
+    # MFK in the first pocket, its body tied to the ring
+    cascode = mos(cell, pockets[0][0] + POCKET_MARGIN, ROW_Y, MFK_W, MFK_L, MFK_FLAVOUR)
+    strap(cell, "met1", risers[0][0], taps[0][1], taps[0][2], taps[0][3])
+    nf_x = [column_via(cell, cascode["s"], NF_Y)]
+    vdda_x = [column_via(cell, cascode["d"], VDDA_Y)]
 
-    # threshold band
-    order = side + ["well_dummy"] + ["mf"] * MF_UNITS + ["well_dummy"] + side[::-1]
-    starts = [left_x + index * pitch for index in range(len(side))]
-    starts += [inner_x + index * pitch for index in range(MF_UNITS + 2)]
-    starts += [right_x + index * pitch for index in range(len(side))]
-    units = {"md": [], "ms": [], "mf": [], "dummy": [], "well_dummy": []}
+    # threshold row
+    vg_x = []
     flavours = iter(MF_FLAVOURS)
-    for kind, x in zip(order, starts):
-        if kind == "dummy":
-            units[kind].append(dummy(cell, x, ROW_Y, PAIR_W, PAIR_L, "nfet", WELL_TAP_Y))
-            continue
-        if kind == "well_dummy":
-            units[kind].append(dummy(cell, x, ROW_Y, PAIR_W, PAIR_L, "nfet_lvt", WELL_TAP_Y))
-            continue
-        flavour = next(flavours) if kind == "mf" else "nfet"
-        unit = mos(cell, x, ROW_Y, PAIR_W, PAIR_L, flavour)
-        units[kind].append(unit)
-        via(cell, centre(unit["g"])[0], gate_y)
-        reach(cell, unit["s"], WELL_TAP_Y)
-        if kind == "md":
+    for kind, pocket in zip(THRESHOLD_ROW, pockets[1:]):
+        x = pocket[0] + POCKET_MARGIN
+        on_vref = kind in VREF_POCKETS
+        if kind not in ("MF", "MD", "MS"):
+            unit = dummy(cell, x, ROW_Y, PAIR_W, PAIR_L, "nfet_lvt" if on_vref else "nfet", WELL_TAP_Y)
+        else:
+            flavour = next(flavours) if kind == "MF" else "nfet"
+            unit = mos(cell, x, ROW_Y, PAIR_W, PAIR_L, flavour)
+            reach(cell, unit["s"], WELL_TAP_Y)
+            vg_x.append(centre_x(unit["g"]))
+            via(cell, vg_x[-1], GATE_Y)
+        if on_vref:
+            vref_x.append(column_via(cell, unit["s"], VREF_Y))
+        else:
+            vss_x.append(centre_x(unit["s"]))
+            via(cell, vss_x[-1], WELL_TAP_Y)
+        if kind == "MD":
             gate, drain = unit["g"], unit["d"]
             strap(cell, "met1", drain[0], drain[1], drain[2], gate[3])
             strap(cell, "met1", gate[0], gate[1], drain[2], gate[3])
-        else:
-            column_via(cell, unit["d"], TRACK_Y)
-
-    # MF cascode, its source on the drain column of the MF unit left of centre
-    middle = units["mf"][MF_UNITS // 2 - 1]
-    cascode = mos(cell, middle["d"][0] - 0.035, CASCODE_Y, MFK_W, MFK_L, MFK_FLAVOUR)
-    strap(cell, "met1", middle["d"][0], middle["d"][1], middle["d"][2], cascode["s"][3])
-    drain_x = centre(cascode["d"])[0]
-    via(cell, drain_x, cascode["d"][3] - PAD)
-    via(cell, drain_x, centre(rings[0])[1])
-    strap(cell, "met2", drain_x - PAD, cascode["d"][3] - 2 * PAD, drain_x + PAD, centre(rings[0])[1] + PAD)
+        elif kind == "MS":
+            vref_x.append(column_via(cell, unit["d"], VREF_Y))
+        elif kind == "MF":
+            nf_x.append(column_via(cell, unit["d"], NF_Y))
 
     # clamps, each pair in series from its net to VSS
+    # The row sits so that the VREF track crosses the middle of the clamps' drains.
+    clamp_y = VREF_Y - CLAMP_UNIT[0] / 2
+    tap_strip(cell, clamp_x - 0.3, clamp_end, WELL_TAP_Y, "p")
     clamp = {}
     for index, name in enumerate(OUTPUT_CLAMPS):
-        clamp[name] = mos(cell, clamp_x + index * unit_pitch(CLAMP_UNIT[1]), ROW_Y, *CLAMP_UNIT)
+        clamp[name] = mos(cell, clamp_x + index * unit_pitch(CLAMP_UNIT[1]), clamp_y, *CLAMP_UNIT)
     for pair in ("KH", "KR", "KG"):
         low, high = clamp[pair + "2"], clamp[pair + "1"]
         reach(cell, low["s"], WELL_TAP_Y)
@@ -665,66 +685,60 @@ def ref_output():
     hold_bar = bar(cell, clamp["KH2"], clamp["KH1"])
     sleep_bar = bar(cell, clamp["KR2"], clamp["KG1"])
     for name in ("KH1", "KR1"):
-        column_via(cell, clamp[name]["d"], TRACK_Y)
-    vg_clamp_x, vg_clamp_y = centre(clamp["KG1"]["d"])
-    via(cell, vg_clamp_x, vg_clamp_y)
-    strap(cell, "met2", vg_clamp_x - PAD, vg_clamp_y - PAD, vg_clamp_x + PAD, gate_y + PAD)
+        vref_x.append(column_via(cell, clamp[name]["d"], VREF_Y))
+    vg_x.append(column_via(cell, clamp["KG1"]["d"], GATE_Y))
+    vss_x.append(centre_x(clamp["KH2"]["s"]))
+    via(cell, vss_x[-1], WELL_TAP_Y)
 
     # PO mirror leg, and its cascode as parallel fingers
     # The strip starts 0.3 before the first dummy, so that its met1 reaches the dummy's source column.
     po_start = po_x - 0.3
-    po_rail = tap_strip(cell, po_start, po_end, centre(rings[1])[1], "n")
-    po, poc = [], []
+    po_rail = tap_strip(cell, po_start, po_end, centre_y(rings[1]), "n")
+    po, poc, po_dummies = [], [], []
     x = po_x
     for kind, length in po_units:
         if kind == "dummy":
-            dummy(cell, x, PO_Y, PO_W, length, "pfet", centre(po_rail)[1])
+            po_dummies.append(dummy(cell, x, PO_Y, PO_W, length, "pfet", centre_y(po_rail)))
         elif kind == "po":
             po.append(mos(cell, x, PO_Y, PO_W, length, "pfet"))
-            reach(cell, po[-1]["s"], centre(po_rail)[1])
+            reach(cell, po[-1]["s"], centre_y(po_rail))
         else:
             poc.append(mos(cell, x, PO_Y, POC_W, length, "pfet"))
         x += unit_pitch(length)
     well_edge = NWELL_ENCLOSURE / 1000
     strap(cell, "nwell", po_start - well_edge, po_rail[1] - 0.26, po_end + well_edge,
           PO_Y + PO_W + 0.485 + well_edge)
-    strap(cell, "met1", po_rail[2], rings[1][1], rings[1][0], rings[1][3])
     np_bar = bar(cell, po[0], po[-1])
     vpc_bar = bar(cell, poc[0], poc[-1])
-    npo_y = gate_y + 1.5
-    for box in [unit["d"] for unit in po] + [unit["s"] for unit in poc]:
-        via(cell, centre(box)[0], npo_y)
-    npo = track(cell, [centre(po[0]["d"])[0], centre(poc[-1]["s"])[0]], npo_y)
-    for unit in poc:
-        via(cell, centre(unit["d"])[0], gate_y)
+    npo_x = [column_via(cell, box, NPO_Y) for box in [unit["d"] for unit in po] + [unit["s"] for unit in poc]]
+    vg_x += [column_via(cell, unit["d"], GATE_Y) for unit in poc]
+    vdda_x.append(column_via(cell, po_dummies[-1]["s"], VDDA_Y))
 
-    # VG, VREF, NF and VSS tracks
-    vg = track(cell, [centre(poc[0]["d"])[0], vg_clamp_x], gate_y)
-    left_ms = units["ms"][0]
-    left_dummy, right_dummy = units["well_dummy"]
-    for box in (left_dummy["s"], right_dummy["s"]):
-        via(cell, centre(box)[0], TRACK_Y)
-    track(cell, [centre(left_ms["d"])[0], centre(left_dummy["s"])[0]], TRACK_Y)
-    track(cell, [centre(right_dummy["s"])[0], centre(clamp["KR1"]["d"])[0]], TRACK_Y)
-    mf = units["mf"]
-    nf = track(cell, [centre(mf[0]["d"])[0], centre(mf[-1]["d"])[0]], TRACK_Y)
-    vss_left, vss_right = (centre(units["dummy"][index]["s"])[0] for index in (1, 2))
-    for x in (vss_left, vss_right):
-        via(cell, x, WELL_TAP_Y)
-    track(cell, [vss_left, vss_right], WELL_TAP_Y)
+    # substrate tap between the PO n-well and the ring
+    gap_rail = tap_strip(cell, po_end + well_edge + 0.5, well_x0 - outside - 0.5, WELL_TAP_Y, "p")
+    vss_x.append(centre_x(gap_rail))
+    via(cell, vss_x[-1], WELL_TAP_Y)
+
+    # tracks
+    track(cell, vss_x, WELL_TAP_Y)
+    vref = track(cell, vref_x, VREF_Y)
+    nf = track(cell, nf_x, NF_Y)
+    vg = track(cell, vg_x, GATE_Y)
+    track(cell, vdda_x, VDDA_Y)
+    npo = track(cell, npo_x, NPO_Y)
 
     # ports and probed nets
-    label(cell, "met1", po_rail[0] + 0.3, centre(po_rail)[1], "VDDA")
-    label(cell, "met1", left_rail[0] + 0.3, WELL_TAP_Y, "VSS")
+    label(cell, "met1", po_rail[0] + 0.3, centre_y(po_rail), "VDDA")
+    label(cell, "met1", centre_x(gap_rail), WELL_TAP_Y, "VSS")
     label(cell, "met1", *centre(sleep_bar), "SLEEP")
     label(cell, "met1", *centre(hold_bar), "VREF_HOLD")
     label(cell, "met1", *centre(np_bar), "NP")
     label(cell, "met1", *centre(vpc_bar), "VPC")
-    label(cell, "met1", cascode["g"][0] + 0.1, centre(cascode["g"])[1], "NB")
-    label(cell, "met1", vref_rail[0] + 0.3, WELL_TAP_Y, "VREF")
-    label(cell, "met2", npo[0] + 0.2, npo_y, "NPO")
-    label(cell, "met2", vg[0] + 0.2, gate_y, "VG")
-    label(cell, "met2", nf[0] + 0.2, TRACK_Y, "NF")
+    label(cell, "met1", cascode["g"][0] + 0.1, centre_y(cascode["g"]), "NB")
+    label(cell, "met2", vref[0] + 0.2, VREF_Y, "VREF")
+    label(cell, "met2", npo[0] + 0.2, NPO_Y, "NPO")
+    label(cell, "met2", vg[0] + 0.2, GATE_Y, "VG")
+    label(cell, "met2", nf[0] + 0.2, NF_Y, "NF")
     return layout
 
 
