@@ -19,14 +19,14 @@ XMS2 VREF VG VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=10 ad=0.406 as=0.406 pd=3.3
 
 * MF, lvt follower, four units of the threshold pair's size
 * MF is twice MS in W/L, which sets the PTAT term that cancels the drift of the
-* threshold difference. Its body is an isolated p-well on VREF (deep n-well),
+* threshold difference. Each unit sits in a p-well pocket on VREF (deep n-well),
 * so no body effect lowers VREF and MS keeps 4 Vt of VDS at 70 C.
 XMFA NF VG VREF VREF sky130_fd_pr__nfet_01v8_lvt W=1.4 L=10 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1
 XMFB NF VG VREF VREF sky130_fd_pr__nfet_01v8_lvt W=1.4 L=10 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1
 XMFC NF VG VREF VREF sky130_fd_pr__nfet_01v8_lvt W=1.4 L=10 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1
 XMFD NF VG VREF VREF sky130_fd_pr__nfet_01v8_lvt W=1.4 L=10 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1
 
-* MF drain cascode, in MF's p-well
+* MF drain cascode, in a VREF pocket of its own
 * lvt, so that MF keeps about 0.2 V of VDS under NB at slow_cold
 XMFK VDDA NB NF VREF sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
