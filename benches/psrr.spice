@@ -1,4 +1,4 @@
-* hopnap supply rejection at 100 Hz
+* hopnap supply rejection at 100 Hz, 1 kHz and 10 kHz
 .include ../spice/hopnap.spice
 .include process.inc
 
@@ -32,5 +32,7 @@ ac dec 10 1 1meg
 let psrr = -db(v(vref) / v(vsup))
 wrdata psrr.txt psrr
 meas ac psrr_db find psrr at=100
+meas ac psrr_1khz_db find psrr at=1e3
+meas ac psrr_10khz_db find psrr at=1e4
 .endc
 .end
