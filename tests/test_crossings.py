@@ -37,6 +37,12 @@ def test_garbled_or_missing_output_fails(old, new):
         crossings.parse_run("tc", "ff_1v3_70c", TC.replace(old, new))
 
 
+def test_second_run_of_the_same_bench_fails():
+    first = next(line for line in TC.splitlines() if line.startswith("tc ff_1v3_70c"))
+    with pytest.raises(crossings.RunError, match="more than one run"):
+        crossings.parse_run("tc", "ff_1v3_70c", TC.replace(first, first + "\n" + first.replace("tc ff_1v3_70c", "tc ff_1v3_70c dsvt=13.0")))
+
+
 def test_report_lists_misses_and_failures():
     missed = crossings.parse_run("tc", "ff_1v3_70c", TC.replace(", met on", ", missed on"))
     text = crossings.report([CORNER], {("tc", "ff_1v3_70c"): missed},

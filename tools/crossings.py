@@ -26,12 +26,16 @@ class RunError(Exception):
 def parse_run(bench, corner, text):
     """Returns (figures, rows, view) from one `signoff sim` output."""
     figures, rows, view = {}, [], None
+    runs = 0
     for line in text.splitlines():
         if match := ROW.match(line):
             rows.append((match[1], match[2] == "met", match[3]))
         elif match := VIEW.match(line):
             view = match[1]
         elif (match := FIGURES.match(line)) and match[1] == bench and match[2] == corner:
+            runs += 1
+            if runs > 1:
+                raise RunError(f"{bench} at {corner}: more than one run printed figures")
             for pair in match[3].split(", "):
                 name, _, value = pair.partition("=")
                 try:
@@ -58,6 +62,7 @@ def run(bench, corner):
     out = ROOT / "build" / "crossings" / f"{corner['name']}_{bench}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner["name"],
                "--at", f"temp={corner['temp']}", "--at", f"vdd={corner['vdd']}",
+               "--at", "dsvt=0", "--at", "dlvt=0",
                "--samples", "0", "-j", "1", "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode:
