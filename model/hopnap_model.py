@@ -6,8 +6,10 @@ threshold pair, simulated in place in a copy of the output branch. VREF = VGS(MS
 then follows at 0, 27 and 70 C and at 1.3 and 1.8 V, and is compared with the whole macro
 at the same points. Every bench device is copied from the extracted netlists of ref_current
 and ref_output, so the model follows the drawn blocks, and the macro itself is never fitted.
-The same run gives the mismatch spread from the kit's matching constants and VREF's
-sensitivities, and the output noise as a .noise estimate of the macro.
+The mismatch spread follows the kit's own threshold form, weighted by VREF's sensitivity
+to each device, which .sens finds in copies of the drawn blocks. The same sensitivities
+predict VREF at the die-to-die threshold skews of the two nfet flavours, and the output
+noise is a .noise estimate of the macro.
 """
 
 import math
@@ -31,9 +33,16 @@ SUPPLIES = (1.3, 1.8)
 CURRENT_STEPS = (0.25, 0.5, 1.0, 2.0, 4.0)
 NOISE_BANDS = (("0p1_10hz", 0.1, 10.0), ("10hz_100khz", 10.0, 1e5))
 
+# die-to-die skews (dsvt, dlvt) in mV, three sigma of the flavours' difference
+SKEWS = (("up", 13.0, -13.0), ("down", -13.0, 13.0))
+FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
+SKEW_PARAMETERS = {flavour: f"sw_vth0_{KIT}{flavour}_mc" for flavour in FLAVOURS[:2]}
+LOOP_NODES = ("ng", "nb", "np", "vpc")
+
 # fit limits
 FORMULA_TOLERANCE_PCT = 2.0
 DEVICE_TOLERANCE = 2e-3
+LIVE_TOLERANCE = 0.02
 
 Device = namedtuple("Device", "name drain gate source body model params")
 
@@ -89,12 +98,12 @@ def series_aspect(units):
     return 1 / sum(l / w for w, l in map(size, units))
 
 
-def area(units):
-    return sum(w * l for w, l in map(size, units))
-
-
 def ends(device):
     return {device.drain, device.source}
+
+
+def dummy(device):
+    return device.drain == device.gate == device.source
 
 
 def pick(devices, what, test):
@@ -167,16 +176,49 @@ def output_groups(devices):
 
 # decks
 
-def copies(units, prefix, drain, gate, source, body):
-    return "\n".join(f"x{prefix}{i} {drain} {gate} {source} {body} {KIT}{d.model} "
-                     + " ".join(f"{k}={v}" for k, v in d.params.items())
-                     for i, d in enumerate(units))
+class Shifts:
+    """0 V sources in front of the gates of copied devices. Their .sens results are the
+    deck's output against each device's gate, the negative of its threshold sensitivity."""
+
+    def __init__(self, tag):
+        self.tag, self.devices = tag, []
+
+    def gate(self, device, net):
+        index = len(self.devices)
+        self.devices.append(device)
+        return f"g{self.tag}{index}", f"v{self.tag}{index} g{self.tag}{index} {net} 0"
+
+    def echoes(self, label=None):
+        return [f'echo "{label or self.tag}: {index} $&v{self.tag}{index}"'
+                for index in range(len(self.devices))]
+
+
+def copies(units, prefix, drain, gate, source, body, shifts=None):
+    lines = []
+    for i, d in enumerate(units):
+        pin = gate
+        if shifts is not None:
+            pin, line = shifts.gate(d, gate)
+            lines.append(line)
+        lines.append(f"x{prefix}{i} {drain} {pin} {source} {body} {KIT}{d.model} "
+                     + " ".join(f"{k}={v}" for k, v in d.params.items()))
+    return "\n".join(lines)
 
 
 def stack(units, prefix, top, gate, bottom, body):
     nets = [top] + [f"{prefix}{i}" for i in range(1, len(units))] + [bottom]
     return "\n".join(copies([d], f"{prefix}{i}_", nets[i], gate, nets[i + 1], body)
                      for i, d in enumerate(units))
+
+
+def block_copy(devices, prefix, rails, shifts):
+    """Every device of a block but its dummies, with the block's inner nets prefixed."""
+    def net(name):
+        return rails.get(name, f"{prefix}{name.lower()}")
+
+    return "\n".join(copies([d], f"{prefix}{i}_", net(d.drain), net(d.gate), net(d.source),
+                            net(d.body), shifts)
+                     for i, d in enumerate(devices) if not dummy(d))
 
 
 def control(lines):
@@ -188,8 +230,10 @@ def current_deck(preamble, groups, points):
     runs = []
     for supply, temp in points:
         runs += [f"alter vdda {supply}", f"option temp={temp}", "tran 100n 300u uic",
-                 "meas tran i0 avg i(vsense) from=250u to=300u",
-                 f'echo "current: {supply} {temp} $&i0"']
+                 "meas tran i0 avg i(vsense) from=250u to=300u"]
+        runs += [f"meas tran {node}_end avg v({node}) from=250u to=300u" for node in LOOP_NODES]
+        nodes = " ".join(f"$&{node}_end" for node in LOOP_NODES)
+        runs += [f'echo "current: {supply} {temp} $&i0"', f'echo "bias: {supply} {temp} {nodes}"']
     return f"""{preamble}
 vdda vdda 0 {points[0][0]}
 vsleep sleep 0 0
@@ -207,56 +251,91 @@ vsense sense md 0
 {control(runs)}"""
 
 
-def device_deck(preamble, groups, supply, centres):
-    """A copy of the output branch, with M1 and PD beside it, each fed the same bench current.
+def loop_deck(preamble, devices, groups, point, bias, gains, shifts):
+    """ref_current copied device by device with the input leg of the current deck.
+
+    A threshold in the loop reaches VREF through I0 into MD and through NB on MFK's gate, so
+    .sens runs on the sum of the two, each weighted by its gain into VREF. The operating point
+    starts from the node voltages of the current deck at the same point, because the loop also
+    has a dead state.
+    """
+    supply, temp = point
+    per_ampere, per_volt = gains
+    rails = {"VDDA": "vdda", "VSS": "0", "SLEEP": "0", "HOLD_N": "vdda"}
+    nodeset = " ".join(f"v(c{node})={volts:.6g}" for node, volts in zip(LOOP_NODES, bias))
+    circuit = f"""{preamble}
+vdda vdda 0 {supply}
+{block_copy(devices, "c", rails, shifts)}
+
+{copies(groups["PO"], "po", "leg", "cnp", "vdda", "vdda", shifts)}
+{copies(groups["POC"], "poc", "sense", "cvpc", "leg", "vdda", shifts)}
+vsense sense md 0
+{copies(groups["MD"], "md", "md", "md", "0", "0")}
+bvref vref 0 v={per_ampere:.6e}*i(vsense)+{per_volt:.6e}*v(cnb)
+
+.nodeset {nodeset}
+.option itl1=500 itl2=500
+"""
+    runs = [f"option temp={temp}", "op", 'echo "loop_current: $&i(vsense)"', "sens v(vref)"]
+    return circuit + control(runs + shifts.echoes())
+
+
+def device_deck(preamble, groups, supply, centres, corner_point, shifts):
+    """A copy of the output branch, fed a bench current into MD.
 
     MD's copy sets VG, and MS and MF sit as in ref_output, under MFK with NB from a copy of
-    MB's stack, so that each works at its own drain voltage.
+    MB's stack, so that each works at its own drain voltage. .sens at the run's corner gives
+    VREF's sensitivity to each copied threshold and to I0.
     """
     runs = []
     for temp, centre in centres.items():
         runs.append(f"option temp={temp}")
         for step in CURRENT_STEPS:
             current = centre * step
-            runs += [f"alter {source} {current:.6e}" for source in ("imd", "imb", "ik", "ip")]
-            runs += ["op", f'echo "device: {temp} {current:.6e} $&i(vms) $&v(vg) $&v(vref) '
-                           f'$&v(k) $&v(p)"']
+            runs += [f"alter {source} {current:.6e}" for source in ("imd", "imb")]
+            runs += ["op", f'echo "device: {temp} {current:.6e} $&i(vms) $&v(vg) $&v(vref)"']
+    temp, current = corner_point
+    runs += [f"option temp={temp}", f"alter imd {current:.6e}", f"alter imb {current:.6e}", "op",
+             "sens v(vref)", 'echo "output_current: $&imd"']
     first = f"{min(centres.values()):.6e}"
-    return f"""{preamble}
+    circuit = f"""{preamble}
 vdda vdda 0 {supply}
 
-* output branch
 imd vdda vg {first}
-{copies(groups["MD"], "md", "vg", "vg", "0", "0")}
-{copies(groups["MS"], "ms", "ms", "vg", "0", "0")}
+{copies(groups["MD"], "md", "vg", "vg", "0", "0", shifts)}
+{copies(groups["MS"], "ms", "ms", "vg", "0", "0", shifts)}
 vms vref ms 0
-{copies(groups["MF"], "mf", "nf", "vg", "vref", "vref")}
-{copies(groups["MFK"], "mfk", "vdda", "nb", "nf", "vref")}
+{copies(groups["MF"], "mf", "nf", "vg", "vref", "vref", shifts)}
+{copies(groups["MFK"], "mfk", "vdda", "nb", "nf", "vref", shifts)}
 imb vdda nb {first}
 {stack(groups["MB"], "mb", "nb", "nb", "0", "0")}
-
-* K pair unit and mirror units, for their slopes
-ik vdda k {first}
-{copies(groups["M1"], "k", "k", "k", "0", "0")}
-ip p 0 {first}
-{copies(groups["PD"], "p", "p", "p", "vdda", "vdda")}
-{control(runs)}"""
+"""
+    return circuit + control(runs + shifts.echoes())
 
 
-def macro_deck(preamble, points, noise_point):
-    """The whole macro at the model's points, then .noise at the run's corner."""
+def macro_deck(preamble, points, corner):
+    """The whole macro at the model's points, .noise at the run's corner, then the skews there."""
     runs = []
     for supply, temp in points:
         runs += [f"alter vsup {supply}", f"alter ven {supply}", f"option temp={temp}", "op",
                  f'echo "macro: {supply} {temp} $&v(vref)"']
-    supply, temp = noise_point
-    runs += [f"alter vsup {supply}", f"alter ven {supply}", f"option temp={temp}"]
+    supply, temp = corner
+    at_corner = [f"alter vsup {supply}", f"alter ven {supply}", f"option temp={temp}"]
+    runs += at_corner
     for index, (_, low, high) in enumerate(NOISE_BANDS):
         runs += [f"noise v(vref) vsup dec 20 {low} {high}", f'echo "noise: {index} $&onoise_total"']
+
+    # reset reloads the circuit with the new kit parameters, which also restores its own
+    # supply and temperature, so both are set again
+    for index, (_, dsvt, dlvt) in enumerate(SKEWS):
+        runs += [f"alterparam {SKEW_PARAMETERS['nfet_01v8']}={1e-3 * dsvt:g}",
+                 f"alterparam {SKEW_PARAMETERS['nfet_01v8_lvt']}={1e-3 * dlvt:g}", "reset"]
+        runs += at_corner + ["op", f'echo "skew: {index} $&v(vref)"']
     return f"""{preamble}
 .include {ROOT}/spice/ref_power.spice
 .include {ROOT}/spice/ref_startup.spice
 .include {ROOT}/spice/hopnap.spice
+""" + "\n".join(f".param {name}=0" for name in SKEW_PARAMETERS.values()) + f"""
 
 vsup vsup 0 dc {points[0][0]} ac 1
 rsup vsup vdd 10
@@ -446,47 +525,134 @@ def worst_difference(predicted, simulated):
 
 # mismatch
 
+def kit_text(header, name):
+    """A file of the kit's models, as the header includes it."""
+    for include in re.findall(r"^\.include\s+(\S+)", Path(header).read_text(), re.M):
+        if include.endswith(name):
+            return Path(include).read_text()
+    raise ModelError(f"the header includes no {name}")
+
+
 def matching_constants(header):
     """sigma(Vth) sqrt(W L) of each flavour, in V um, from the kit's global models."""
     constants = {}
-    for include in re.findall(r"^\.include\s+(\S+)", Path(header).read_text(), re.M):
-        if include.endswith("models_global.spice"):
-            text = Path(include).read_text()
-            for flavour, value in re.findall(r"sw_mm_vth0_sky130_fd_pr__(\w+)\s*=\s*([-+.\deE]+)", text):
-                constants[flavour] = float(value)
-    missing = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"} - constants.keys()
+    text = kit_text(header, "models_global.spice")
+    for flavour, value in re.findall(rf"sw_mm_vth0_{KIT}(\w+)\s*=\s*([-+.\deE]+)", text):
+        try:
+            constants[flavour] = float(value)
+        except ValueError:
+            raise ModelError(f"cannot read the matching constant {value} of {flavour}") from None
+    missing = set(FLAVOURS) - constants.keys()
     if missing:
         raise ModelError(f"no matching constant for {', '.join(sorted(missing))} in the kit")
     return constants
 
 
-def sensitivities(slopes, k, overdrive):
-    """dVREF / dVth of each group, from the slopes dVGS / d(ln I) at I0.
+class ProcessNames(dict):
+    """Names of a kit expression, where a process parameter left unset is zero."""
 
-    MD sets VG and MS copies MD's current into MF. I0 reaches MD through PO, and a threshold
-    offset in the loop moves I0 through V_R = Vt ln K (M1, M2, PB), through m (PC) or
-    through MR's overdrive against MB's. PD is the reference of every leg.
+    def __missing__(self, name):
+        if name.startswith("sw_"):
+            return 0.0
+        raise KeyError(name)
+
+
+class ThresholdForm:
+    """delvto of one flavour, evaluated as the kit's subcircuit writes it.
+
+    The mismatch draw AGAUSS(0, 1, 1) and the die shift sw_vth0_..._mc are its inputs. Every
+    other process parameter is zero, which leaves both terms as they are, since delvto is
+    linear in each. For nfet_01v8 the kit scales the draw by the size factors of the shift,
+    while nfet_01v8_lvt and pfet_01v8 add it unscaled.
     """
-    share = slopes["MF"] / slopes["MS"]
-    per_ln_i0 = slopes["MS"] - slopes["MF"]
-    pair = 2 * per_ln_i0 / (math.log(k) * slopes["M1"])
-    mirror = per_ln_i0 / slopes["PD"]
-    return {
-        "MF": -1.0, "MS": share, "MD": 1 - share,
-        "M1": pair, "M2": -pair,
-        "MB": 2 * per_ln_i0 / overdrive, "MR": -2 * per_ln_i0 / overdrive,
-        "PD": mirror * (2 / math.log(k) + 2), "PB": -2 * mirror / math.log(k),
-        "PC": -mirror, "PO": -mirror,
-    }
+
+    def __init__(self, flavour, text, constants):
+        match = re.search(rf"^\.subckt\s+{KIT}{flavour}\s.*?^\.model", text, re.M | re.S | re.I)
+        if not match:
+            raise ModelError(f"no subcircuit of {flavour} in the kit's FET models")
+        body = "\n".join(line for line in match[0].lower().splitlines()
+                         if not line.lstrip().startswith("*"))
+        assignments = dict(re.findall(r"(\w+)\s*=\s*\{([^{}]*)\}", body))
+        if "delvto" not in assignments:
+            raise ModelError(f"the kit gives {flavour} no delvto")
+        used = [name for name in assignments if name.startswith("swx_")
+                and re.search(rf"\b{name}\b", assignments["delvto"])]
+        self.flavour = flavour
+        self.steps = [(name, self.compile(name, assignments[name])) for name in used + ["delvto"]]
+        self.names = {f"sw_mm_vth0_{KIT}{name}": value for name, value in constants.items()}
+        self.shift_name = f"sw_vth0_{KIT}{flavour}_mc"
+
+    def compile(self, name, expression):
+        if not re.fullmatch(r"[\w\s.+\-*/(),]*", expression):
+            raise ModelError(f"cannot read the kit's {name} of {self.flavour}: {expression}")
+        try:
+            return compile(expression, name, "eval")
+        except SyntaxError:
+            raise ModelError(f"cannot read the kit's {name} of {self.flavour}: {expression}") from None
+
+    def delvto(self, w, l, draw=0.0, shift=0.0):
+        names = ProcessNames(w=w, l=l, mult=1.0, mismatch_factor=1.0, mc_mm_switch=1.0,
+                             sqrt=math.sqrt, **self.names)
+        names["agauss"] = lambda mean, spread, sigmas: mean + spread * draw / sigmas
+        names[self.shift_name] = shift
+        for name, code in self.steps:
+            try:
+                names[name] = float(eval(code, {"__builtins__": {}}, names))
+            except (NameError, TypeError, ValueError, ZeroDivisionError) as error:
+                raise ModelError(f"cannot evaluate the kit's {name} of {self.flavour}: {error}") from None
+        return names["delvto"]
+
+    def sigma(self, w, l):
+        """sigma of the threshold of one unit, in V."""
+        value = self.delvto(w, l, draw=1.0) - self.delvto(w, l)
+        if not value > 0:
+            raise ModelError(f"the kit's delvto of {self.flavour} holds no mismatch draw")
+        return value
+
+    def shift_gain(self, w, l):
+        """delvto of one unit for each volt of die shift."""
+        return (self.delvto(w, l, shift=1e-3) - self.delvto(w, l)) / 1e-3
 
 
-def mismatch_sigma(groups, constants, sensitivity):
-    """Pelgrom's sigma(Vth) = A / sqrt(W L) of each group, weighted by VREF's sensitivity."""
-    total = 0.0
-    for name, weight in sensitivity.items():
-        flavour = groups[name][0].model
-        total += (weight * constants[flavour] / math.sqrt(area(groups[name]))) ** 2
-    return math.sqrt(total)
+def threshold_forms(header):
+    constants = matching_constants(header)
+    text = kit_text(header, "models_fet.spice")
+    return {flavour: ThresholdForm(flavour, text, constants) for flavour in FLAVOURS}
+
+
+def form_of(device, forms):
+    for key in ("m", "mult"):
+        try:
+            shared = float(device.params.get(key, 1)) != 1
+        except ValueError:
+            shared = True
+        if shared:
+            raise ModelError(f"{device.name} has {key}={device.params[key]}, so its units share "
+                             "one mismatch draw")
+    if device.model not in forms:
+        raise ModelError(f"{device.name}: no threshold form for {device.model}")
+    return forms[device.model]
+
+
+def spread(weights, forms):
+    """sigma of VREF, from each device's dVREF / dVgate and the kit's sigma of its threshold."""
+    return math.sqrt(sum((weight * form_of(d, forms).sigma(*size(d))) ** 2 for d, weight in weights))
+
+
+def skew_shift(weights, forms, dsvt, dlvt):
+    """VREF's move when the die shifts every nfet_01v8 threshold by dsvt and every lvt one by
+    dlvt, in V. The kit scales each unit's shift by its size factors."""
+    shifts = {"nfet_01v8": dsvt, "nfet_01v8_lvt": dlvt}
+    return -sum(weight * form_of(d, forms).shift_gain(*size(d)) * shifts.get(d.model, 0.0)
+                for d, weight in weights)
+
+
+def sensitivities(log, tag, shifts):
+    """dOUT / dVgate of each shifted device, as .sens printed them."""
+    rows = read_points(log, tag, len(shifts.devices), 2)
+    if sorted(int(index) for index, _ in rows) != list(range(len(shifts.devices))):
+        raise ModelError(f"{tag}: the sensitivities are not the ones asked for")
+    return {int(index): value for index, value in rows}
 
 
 # run
@@ -510,9 +676,13 @@ def run(env, out=print):
     if min(i for _, _, i in rows) <= 0:
         raise ModelError("current: the loop did not start")
     on_grid = [r for r in rows if (r[0], r[1]) in grid]
+    i0_corner = next(i for s, t, i in rows if (s, t) == corner)
+    biases = {(s, t): nodes for s, t, *nodes in read_points(log, "bias", len(points), 2 + len(LOOP_NODES))}
+    if set(biases) != set(points):
+        raise ModelError("current: the bias points are not the ones asked for")
     loop = LoopCurrent(groups)
     errors = loop.fit(on_grid)
-    figures["i0_simulated_na"] = 1e9 * next(i for s, t, i in rows if (s, t) == corner)
+    figures["i0_simulated_na"] = 1e9 * i0_corner
     figures["i0_formula_na"] = 1e9 * loop.current(*corner)
     figures["i0_formula_worst_error_pct"] = max(map(abs, errors))
     figures["i0_n_mu_cox_ua_per_v2"] = 1e6 * loop.n_mu_cox
@@ -521,9 +691,11 @@ def run(env, out=print):
 
     # threshold pair in place
     centres = {t: float(np.mean([i for _, tt, i in on_grid if tt == t])) for t in TEMPERATURES}
-    log = simulate("devices", device_deck(preamble, groups, corner[0], centres), workdir)
-    rows = read_points(log, "device", len(TEMPERATURES) * len(CURRENT_STEPS), 7)
-    temps, fed, copied, vg, vref_bench, vk, vp = (np.array(c) for c in zip(*rows))
+    output_shifts = Shifts("output")
+    deck = device_deck(preamble, groups, corner[0], centres, (corner[1], i0_corner), output_shifts)
+    log = simulate("devices", deck, workdir)
+    rows = read_points(log, "device", len(TEMPERATURES) * len(CURRENT_STEPS), 5)
+    temps, fed, copied, vg, vref_bench = (np.array(c) for c in zip(*rows))
     slow, slow_residual = fit_flavour("MS", temps, copied, vg)
     fast, fast_residual = fit_flavour("MF", temps, copied, vg - vref_bench)
     branch = OutputBranch(slow, fast, temps, copied / fed)
@@ -535,14 +707,38 @@ def run(env, out=print):
         figures[f"ispec_{name}_na"] = 1e9 * math.exp(flavour.log_ispec)
         figures[f"ispec_{name}_exponent"] = flavour.alpha
     figures["ms_copy_ratio"] = branch.copy_ratio(corner[1])
+    figures["vref_per_ln_i0_mv"] = 1e3 * (slow.slope(i0_corner, corner[1])
+                                         - fast.slope(i0_corner, corner[1]))
+
+    # VREF's sensitivity to every threshold
+    per_ln_i0 = read_points(log, "output_current", 1, 1)[0][0] * i0_corner
+    output_sens = sensitivities(log, "output", output_shifts)
+    per_nb = sum(output_sens[k] for k, d in enumerate(output_shifts.devices) if d in groups["MFK"])
+    loop_shifts = Shifts("loop")
+    deck = loop_deck(preamble, read_subckt(text, "ref_current"), groups, corner, biases[corner],
+                     (per_ln_i0 / i0_corner, per_nb), loop_shifts)
+    log = simulate("loop", deck, workdir)
+    live = read_points(log, "loop_current", 1, 1)[0][0]
+    if abs(live / i0_corner - 1) > LIVE_TOLERANCE:
+        raise ModelError(f"loop: the operating point carries {1e9 * live:.4g} nA, "
+                         f"not the {1e9 * i0_corner:.4g} nA of the current deck")
+    loop_sens = sensitivities(log, "loop", loop_shifts)
+    weights = [(d, loop_sens[k]) for k, d in enumerate(loop_shifts.devices)]
+    weights += [(d, output_sens[k]) for k, d in enumerate(output_shifts.devices)]
+    forms = threshold_forms(header)
+    for name in ("MS", "MD", "MF"):
+        figures[f"sensitivity_{name.lower()}"] = -sum(w for d, w in weights if d in groups[name])
 
     # model against the macro
     predicted = [branch.vref(loop.current(s, t), t) for s, t in grid]
     log = simulate("macro", macro_deck(preamble, grid, corner), workdir)
     rows = read_points(log, "macro", len(grid), 3)
     noise = {int(index): value for index, value in read_points(log, "noise", len(NOISE_BANDS), 2)}
+    skews = {int(index): value for index, value in read_points(log, "skew", len(SKEWS), 2)}
     if [(s, t) for s, t, _ in rows] != grid or sorted(noise) != list(range(len(NOISE_BANDS))):
         raise ModelError("macro: the points are not the ones asked for")
+    if sorted(skews) != list(range(len(SKEWS))):
+        raise ModelError("macro: the skews are not the ones asked for")
     simulated = [v for _, _, v in rows]
     for (s, t), p, v in zip(grid, predicted, simulated):
         out(f"VREF at {s} V and {t:g} C: model {1e3 * p:.3f} mV, macro {1e3 * v:.3f} mV")
@@ -553,18 +749,19 @@ def run(env, out=print):
     figures["tc_model_ppm"] = 1e6 * (max(sweep) - min(sweep)) / (np.mean(sweep) * 70)
 
     # mismatch at the run's corner
-    i0, temp = loop.current(*corner), corner[1]
-    nearest = temps == min(TEMPERATURES, key=lambda t: abs(t - temp))
-    slopes = {"MS": slow.slope(i0, temp), "MF": fast.slope(i0, temp)}
-    for name, column in (("M1", vk), ("PD", corner[0] - vp)):
-        slopes[name] = float(np.polyfit(np.log(fed[nearest]), column[nearest], 1)[0])
-    overdrive = slow.parts(temp)[1] * math.sqrt(2 * loop.m * i0 / (loop.n_mu_cox * loop.beta_b))
-    sensitivity = sensitivities(slopes, loop.k, overdrive)
-    sigma = mismatch_sigma(groups, matching_constants(header), sensitivity)
-    for name in ("MS", "MD", "MF"):
-        figures[f"sensitivity_{name.lower()}"] = sensitivity[name]
-    figures["vref_per_ln_i0_mv"] = 1e3 * (slopes["MS"] - slopes["MF"])
-    figures["mismatch_sigma_over_mean_pct"] = 100 * sigma / vref
+    figures["mismatch_sigma_mv"] = 1e3 * spread(weights, forms)
+    figures["mismatch_sigma_over_mean_pct"] = 100 * spread(weights, forms) / vref
+
+    # die-to-die skews at the run's corner
+    predicted = [vref + skew_shift(weights, forms, 1e-3 * dsvt, 1e-3 * dlvt)
+                 for _, dsvt, dlvt in SKEWS]
+    simulated = [skews[index] for index in range(len(SKEWS))]
+    for (name, dsvt, dlvt), p, v in zip(SKEWS, predicted, simulated):
+        out(f"VREF at dsvt {dsvt:+g} mV and dlvt {dlvt:+g} mV: model {1e3 * p:.3f} mV, "
+            f"macro {1e3 * v:.3f} mV")
+        figures[f"vref_skew_{name}_model_mv"] = 1e3 * p
+        figures[f"vref_skew_{name}_macro_mv"] = 1e3 * v
+    figures["vref_skew_error_mv"] = 1e3 * worst_difference(predicted, simulated)[0]
 
     for index, (name, _, _) in enumerate(NOISE_BANDS):
         figures[f"dotnoise_estimate_{name}_uv_rms"] = 1e6 * noise[index]

@@ -1,4 +1,5 @@
-"""Tests of the fits, the parsers and the worst-difference pick of model/hopnap_model.py."""
+"""Tests of the fits, the parsers, the kit's mismatch form and the worst-difference pick of
+model/hopnap_model.py."""
 
 import math
 import sys
@@ -38,7 +39,8 @@ def canned(name, body, workdir):
 @pytest.fixture
 def environment(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
-    header.write_text(f".include {CASES / 'models_global.spice'}\n.temp 27\n")
+    header.write_text(f".include {CASES / 'models_global.spice'}\n"
+                      f".include {CASES / 'models_fet.spice'}\n.temp 27\n")
     monkeypatch.setattr(model, "simulate", canned)
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(CASES / "cells.spice"),
             "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.55", "SIGNOFF_TEMP": "27"}
@@ -101,7 +103,22 @@ def test_groups_follow_the_netlist():
     counts = {name: len(units) for name, units in {**loop, **pair}.items()}
     assert counts == {"M1": 1, "M2": 8, "MR": 3, "MB": 6, "PD": 2, "PB": 2, "PC": 2,
                       "MF": 4, "MFK": 1, "MS": 2, "MD": 2, "PO": 2, "POC": 2}
-    assert model.area(pair["MF"]) == pytest.approx(56.0)
+    assert model.aspect(pair["MF"]) == pytest.approx(0.56)
+
+
+def test_groups_ignore_dummies_and_device_order():
+    head, rest = NETLIST.split(".subckt ref_output", 1)
+    ports, body = rest.split("\n", 1)
+    body, tail = body.split(".ends ref_output", 1)
+    lines = body.replace("\n+", " ").strip().splitlines()
+    extra = ["X90 VREF VREF VREF VREF sky130_fd_pr__nfet_01v8_lvt w=1.4 l=10",
+             "X91 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=10",
+             "X92 VREF VSS VREF VREF sky130_fd_pr__nfet_01v8_lvt w=1.4 l=10"]
+    body = "\n".join(extra + lines[::-1])
+    text = f"{head}.subckt ref_output{ports}\n{body}\n.ends ref_output{tail}"
+    pair = model.output_groups(model.read_subckt(text, "ref_output"))
+    assert {name: len(units) for name, units in pair.items()} == {
+        "MF": 4, "MFK": 1, "MS": 2, "MD": 2, "PO": 2, "POC": 2}
 
 
 def test_half_mf_moves_the_group():
@@ -116,6 +133,83 @@ def test_missing_cell_or_group_fails():
     with pytest.raises(model.ModelError):
         model.output_groups(model.read_subckt(NETLIST.replace("nfet_01v8_lvt", "nfet_01v8"),
                                               "ref_output"))
+
+
+# the kit's mismatch form
+
+@pytest.fixture
+def forms(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {CASES / 'models_global.spice'}\n"
+                      f".include {CASES / 'models_fet.spice'}\n")
+    return model.threshold_forms(header)
+
+
+@pytest.mark.parametrize("flavour, w, l, sigma, gain", [
+    # nfet_01v8 scales its draw by the size factors of its die shift
+    ("nfet_01v8", 1.4, 10, 3.356e-3 / 14 ** 0.5 * 1.14159, 1.14159),
+    ("nfet_01v8", 0.42, 1, 3.356e-3 / 0.42 ** 0.5 * 1.85141, 1.85141),
+    # nfet_01v8_lvt and pfet_01v8 add the area term unscaled
+    ("nfet_01v8_lvt", 1.4, 10, 5.456e-3 / 14 ** 0.5, 1.06596),
+    ("pfet_01v8", 10, 1, 5.856e-3 / 10 ** 0.5, 1.15390),
+])
+def test_kit_form_of_each_flavour(forms, flavour, w, l, sigma, gain):
+    assert forms[flavour].sigma(w, l) == pytest.approx(sigma, rel=1e-4)
+    assert forms[flavour].shift_gain(w, l) == pytest.approx(gain, rel=1e-4)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("+ delvto = {swx_vth*(0.008", "+ delvt = {swx_vth*(0.008"),
+    ("(0.008*8/l+0.992)", "(0.008*8/l^0.992)"),
+    ("(0.008*8/l+0.992)", "(0.008*8/lx+0.992)"),
+    ("sw_mm_vth0_sky130_fd_pr__nfet_01v8*mismatch_factor", "0*mismatch_factor"),
+    (".subckt  sky130_fd_pr__nfet_01v8  d g s b", ".subckt  sky130_fd_pr__nfet_01v8x  d g s b"),
+])
+def test_garbled_or_missing_kit_form_fails(tmp_path, old, new):
+    text = (CASES / "models_fet.spice").read_text()
+    assert old in text
+    (tmp_path / "models_fet.spice").write_text(text.replace(old, new))
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {CASES / 'models_global.spice'}\n"
+                      f".include {tmp_path / 'models_fet.spice'}\n")
+    with pytest.raises(model.ModelError):
+        model.threshold_forms(header).get("nfet_01v8").sigma(1.4, 10)
+
+
+def test_header_without_the_kit_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {CASES / 'models_global.spice'}\n")
+    with pytest.raises(model.ModelError):
+        model.threshold_forms(header)
+
+
+def unit(name, flavour, w, l, **params):
+    return model.Device(name, "d", "g", "s", "b", flavour, {"w": str(w), "l": str(l), **params})
+
+
+def test_spread_and_skew_of_a_pair(forms):
+    slow, fast = unit("X1", "nfet_01v8", 1.4, 10), unit("X2", "nfet_01v8_lvt", 1.4, 10)
+    weights = [(slow, -0.5), (fast, 1.0)]
+    sigma = ((0.5 * 3.356e-3 / 14 ** 0.5 * 1.14159) ** 2 + (5.456e-3 / 14 ** 0.5) ** 2) ** 0.5
+    assert model.spread(weights, forms) == pytest.approx(sigma, rel=1e-4)
+    assert model.skew_shift(weights, forms, 0.013, 0.0) == pytest.approx(0.5 * 1.14159 * 0.013, rel=1e-4)
+    assert model.skew_shift(weights, forms, 0.0, 0.013) == pytest.approx(-1.06596 * 0.013, rel=1e-4)
+
+
+def test_units_with_a_shared_draw_fail(forms):
+    with pytest.raises(model.ModelError):
+        model.spread([(unit("X1", "nfet_01v8", 1.4, 10, m="2"), 1.0)], forms)
+    with pytest.raises(model.ModelError):
+        model.spread([(unit("X1", "nfet_01v8_nokit", 1.4, 10), 1.0)], forms)
+
+
+def test_block_copy_leaves_out_dummies():
+    devices = model.read_subckt(NETLIST, "ref_current")
+    shifts = model.Shifts("loop")
+    text = model.block_copy(devices, "c", {"VDDA": "vdda", "VSS": "0"}, shifts)
+    assert len(shifts.devices) == len([d for d in devices if not model.dummy(d)]) == len(devices) - 1
+    assert " VSS " not in text and " cvss " not in text
+    assert "vloop0 gloop0 cng 0" in text
 
 
 # worst difference
@@ -146,21 +240,46 @@ def test_canned_run_gives_the_figures(environment):
     assert figures["i0_simulated_na"] == pytest.approx(15.1235, rel=1e-4)
     assert figures["i0_formula_na"] == pytest.approx(15.12, rel=0.005)
     assert figures["vref_model_mv"] == pytest.approx(131.70, abs=0.05)
-    assert figures["sensitivity_mf"] == -1.0
-    assert 0.5 < figures["mismatch_sigma_over_mean_pct"] < 1.5
+    assert figures["sensitivity_mf"] == pytest.approx(-0.981, abs=1e-3)
+    assert figures["sensitivity_ms"] == pytest.approx(0.8737, abs=1e-3)
+    assert figures["mismatch_sigma_mv"] == pytest.approx(1.432, abs=0.005)
+    assert figures["mismatch_sigma_over_mean_pct"] == pytest.approx(1.087, abs=0.005)
+    assert figures["vref_skew_up_macro_mv"] == pytest.approx(160.064)
+    assert figures["vref_skew_down_model_mv"] == pytest.approx(103.47, abs=0.05)
+    assert figures["vref_skew_error_mv"] == pytest.approx(0.142, abs=0.005)
     assert figures["dotnoise_estimate_0p1_10hz_uv_rms"] == pytest.approx(9.92285)
-    assert len(lines) == 6
+    assert len(lines) == 8
+
+
+def test_mismatch_follows_each_sensitivity(environment, monkeypatch):
+    def doubled(name, body, workdir):
+        text = canned(name, body, workdir)
+        return text.replace("output: 4 0.24525", "output: 4 0.49050") if name == "devices" else text
+
+    base = model.run(environment, out=lambda line: None)
+    monkeypatch.setattr(model, "simulate", doubled)
+    figures = model.run(environment, out=lambda line: None)
+    unit = 0.24525 * 5.456 / 14 ** 0.5
+    assert figures["mismatch_sigma_mv"] ** 2 - base["mismatch_sigma_mv"] ** 2 == pytest.approx(
+        3 * unit ** 2, rel=1e-3)
 
 
 @pytest.mark.parametrize("name, old, new", [
     ("macro", "macro: 1.8 70.0 0.131804\n", ""),
     ("macro", "0.131804", "0.1318.04"),
-    ("macro", "noise: 1 4.61219E-05", "noise: 1"),
+    ("macro", "noise: 1 4.66078E-05", "noise: 1"),
+    ("macro", "skew: 1 0.10361\n", ""),
+    ("macro", "skew: 1", "skew: 0"),
     ("current", "current: 1.55 27.0 1.51235E-08\n", ""),
     ("current", "1.51235E-08", "nan"),
     ("current", "current: 1.55 27.0", "current: 1.3 27.0"),
+    ("current", "bias: 1.55 27.0 0.464326 ", "bias: 1.55 27.0 "),
     ("macro", "macro: 1.8 70.0", "macro: 1.8 27.0"),
     ("devices", "device: 70.0", "Error: no such vector vms\ndevice: 70.0"),
+    ("devices", "output: 8 0.00834367\n", ""),
+    ("devices", "output_current: 305551", "output_current: 305.551.0"),
+    ("loop", "loop: 5 ", "loop: 50 "),
+    ("loop", "loop_current: 1.51235E-08", "loop_current: 1.2E-13"),
 ])
 def test_missing_or_garbled_output_fails(environment, monkeypatch, name, old, new):
     def broken(deck, body, workdir):
