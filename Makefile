@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := spice/hopnap.spice spice/ref_power.spice spice/ref_current.spice \
             spice/ref_startup.spice spice/ref_output.spice
 
-.PHONY: all rtl wake rules layout crossings test signoff synth flow clean
+.PHONY: all rtl wake rules layout crossings mismatch200 test signoff synth flow clean
 
 # default: the timer, then one wake run at typical
 all: wake
@@ -36,6 +36,11 @@ layout:
 # short benches at the crossings of supply, temperature and process, outside CI
 crossings: rtl layout
 	$(PYTHON) tools/crossings.py
+
+# 200 fixed-seed mismatch samples at one corner, with the model's prediction, outside CI
+MISMATCH_CORNER ?= typical
+mismatch200: layout
+	$(PYTHON) tools/mismatch_band.py --corner $(MISMATCH_CORNER) --samples 200 -j 2
 
 # project tests, then the whole sign-off of every configuration
 test: rtl rules
