@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
+FIXTURES = ROOT / "tests" / "fixtures" / "model"
 sys.path.insert(0, str(ROOT / "model"))
 import hopnap_model as model  # noqa: E402
 
@@ -40,7 +41,7 @@ def canned(name, body, workdir):
 def environment(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(f".include {CASES / 'models_global.spice'}\n"
-                      f".include {CASES / 'models_fet.spice'}\n.temp 27\n")
+                      f".include {FIXTURES / 'models_fet.spice'}\n.temp 27\n")
     monkeypatch.setattr(model, "simulate", canned)
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(CASES / "cells.spice"),
             "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.55", "SIGNOFF_TEMP": "27"}
@@ -141,7 +142,7 @@ def test_missing_cell_or_group_fails():
 def forms(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f".include {CASES / 'models_global.spice'}\n"
-                      f".include {CASES / 'models_fet.spice'}\n")
+                      f".include {FIXTURES / 'models_fet.spice'}\n")
     return model.threshold_forms(header)
 
 
@@ -166,7 +167,7 @@ def test_kit_form_of_each_flavour(forms, flavour, w, l, sigma, gain):
     (".subckt  sky130_fd_pr__nfet_01v8  d g s b", ".subckt  sky130_fd_pr__nfet_01v8x  d g s b"),
 ])
 def test_garbled_or_missing_kit_form_fails(tmp_path, old, new):
-    text = (CASES / "models_fet.spice").read_text()
+    text = (FIXTURES / "models_fet.spice").read_text()
     assert old in text
     (tmp_path / "models_fet.spice").write_text(text.replace(old, new))
     header = tmp_path / "header.spice"
