@@ -22,7 +22,7 @@ K_UNIT = (2, 4)
 MR_UNIT = (0.5, 20)
 MB_UNIT = (0.6, 20)
 MIRROR_UNIT = (10, 1)
-CASCODE_UNIT = (20, 0.5)
+CASCODE_UNIT = (10, 0.25)
 CLAMP_UNIT = (0.42, 1)
 XMC2_SIZE = (4, 1)
 XNS_SIZE = (1, 4)
@@ -36,7 +36,7 @@ THRESHOLD_ROW = ["D", "MF", "MD", "MS", "MF", "TF", "TS", "TS", "TF", "MF", "MS"
 VREF_POCKETS = {"D", "MF", "TF"}
 MF_UNITS = THRESHOLD_ROW.count("MF")
 PO_UNITS = 2
-POC_FINGERS = 2
+POC_FINGERS = 1
 OUTPUT_CLAMPS = ["KH2", "KH1", "KR2", "KR1", "KG2", "KG1"]
 
 # MF and MFK flavours
@@ -47,7 +47,7 @@ MFK_FLAVOUR = "nfet_lvt"
 PAIR_W, PAIR_L = 1.4, 10
 MFK_W, MFK_L = 4, 1
 PO_W, PO_L = 10, 1
-POC_W, POC_L = 20 / POC_FINGERS, 0.5
+POC_W, POC_L = 10 / POC_FINGERS, 0.25
 
 # layers (GDS number, datatype)
 LAYERS = {
@@ -410,7 +410,7 @@ def ref_current():
     top_a = 2.65
     rail_mid_y = 3.9
     base = 4.8
-    cascode_top = base + CASCODE_UNIT[0]
+    cascode_top = base + 20
     rail_high_y = cascode_top + 1.3
 
     # MR and MB row
@@ -518,9 +518,15 @@ def ref_current():
     strap(cell, "met1", x_tie, centre_y(rail_n_low), x_tie + STRIP, centre_y(rail_n_high))
     label(cell, "met1", x_pfet, centre_y(rail_n_low), "VDDA")
 
-    # cascodes
-    pcc = mos(cell, x_pfet, base, *CASCODE_UNIT, "pfet")
-    pbc = mos(cell, x_pfet + pitch_c, base, *CASCODE_UNIT, "pfet")
+    # cascodes, at the top of the block so that their gates clear the NP bar
+    cascode_y = cascode_top - CASCODE_UNIT[0]
+    pcc = mos(cell, x_pfet, cascode_y, *CASCODE_UNIT, "pfet")
+    pbc = mos(cell, x_pfet + pitch_c, cascode_y, *CASCODE_UNIT, "pfet")
+
+    # implant under the cascodes
+    # Without it their implant meets the mirror dummy's in a 0.25 um neck (psdm.2).
+    strap(cell, "psdm", x_pfet - gap / 2, base - IMPLANT_ENCLOSURE / 1000,
+          x_pfet + 2 * pitch_c - gap / 2, cascode_y)
 
     # mirror, every leg on one centroid
     half = ["NPB", "NPC", "NP"] * (MIRROR_UNITS // 2)
@@ -637,9 +643,11 @@ def ref_output():
     taps = [tap_strip(cell, left + 0.2, right - 0.2, WELL_TAP_Y, "p") for left, _, right, _ in pockets]
     vss_x = []
 
-    # MFK in the first pocket, its body tied to the ring
+    # MFK in the first pocket, on VSS
+    # Its drain junction sits at VDDA, so on a VREF pocket it coupled every supply edge into VREF.
     cascode = mos(cell, pockets[0][0] + POCKET_MARGIN, ROW_Y, MFK_W, MFK_L, MFK_FLAVOUR)
-    strap(cell, "met1", risers[0][0], taps[0][1], taps[0][2], taps[0][3])
+    vss_x.append(centre_x(taps[0]))
+    via(cell, vss_x[-1], WELL_TAP_Y)
     nf_x = [column_via(cell, cascode["s"], NF_Y)]
     vdda_x = [column_via(cell, cascode["d"], VDDA_Y)]
 
@@ -690,7 +698,7 @@ def ref_output():
     vss_x.append(centre_x(clamp["KH2"]["s"]))
     via(cell, vss_x[-1], WELL_TAP_Y)
 
-    # PO mirror leg, and its cascode as parallel fingers
+    # PO mirror leg and its cascode
     # The strip starts 0.3 before the first dummy, so that its met1 reaches the dummy's source column.
     po_start = po_x - 0.3
     po_rail = tap_strip(cell, po_start, po_end, centre_y(rings[1]), "n")

@@ -46,9 +46,11 @@ XPC1 NPC NP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 p
 XPC2 NPC NP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 * low-voltage cascodes of the M1 and MB legs
-* wide and short, so the mirror units keep 0.13 V of VSD at slow_cold
-XPBC NG  VPC NPB VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-XPCC NB  VPC NPC VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+* W/L = 40 leaves the mirror units 0.2 V of VSD at slow_cold. They are short
+* rather than wide, because each drain junction to the VDDA n-well couples
+* supply edges into NG or NB.
+XPBC NG  VPC NPB VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XPCC NB  VPC NPC VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 * cascode gate bias, weak pfet diode over a half-size copy of M1
 * W/L = 1/19 sets VPC 0.92 V under VDDA at slow_cold
