@@ -193,6 +193,15 @@ class Shifts:
                 for index in range(len(self.devices))]
 
 
+def body_net(units, nets):
+    """The copy's net for the one body that the units share in the extracted netlist."""
+    bodies = {d.body for d in units}
+    if len(bodies) != 1 or not bodies <= nets.keys():
+        raise ModelError(f"{', '.join(d.name for d in units)}: body on {', '.join(sorted(bodies))}, "
+                         f"not one of {', '.join(nets)}")
+    return nets[bodies.pop()]
+
+
 def copies(units, prefix, drain, gate, source, body, shifts=None):
     lines = []
     for i, d in enumerate(units):
@@ -306,7 +315,7 @@ imd vdda vg {first}
 {copies(groups["MS"], "ms", "ms", "vg", "0", "0", shifts)}
 vms vref ms 0
 {copies(groups["MF"], "mf", "nf", "vg", "vref", "vref", shifts)}
-{copies(groups["MFK"], "mfk", "vdda", "nb", "nf", "vref", shifts)}
+{copies(groups["MFK"], "mfk", "vdda", "nb", "nf", body_net(groups["MFK"], {"VSS": "0", "VREF": "vref"}), shifts)}
 imb vdda nb {first}
 {stack(groups["MB"], "mb", "nb", "nb", "0", "0")}
 """

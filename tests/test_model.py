@@ -213,6 +213,17 @@ def test_block_copy_leaves_out_dummies():
     assert "vloop0 gloop0 cng 0" in text
 
 
+def test_copy_body_follows_the_netlist():
+    nets = {"VSS": "0", "VREF": "vref"}
+    on = {body: unit("X1", "nfet_01v8_lvt", 4, 1)._replace(body=body) for body in ("VSS", "VREF", "NF")}
+    assert model.body_net([on["VSS"]], nets) == "0"
+    assert model.body_net([on["VREF"]], nets) == "vref"
+    with pytest.raises(model.ModelError):
+        model.body_net([on["NF"]], nets)
+    with pytest.raises(model.ModelError):
+        model.body_net([on["VSS"], on["VREF"]], nets)
+
+
 # worst difference
 
 @pytest.mark.parametrize("predicted, simulated, index", [
