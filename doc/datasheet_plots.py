@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 SIZE = (5.0, 3.0)
 DPI = 100
+STEP_START = 600e-6
 VREF_V = re.compile(r"^vref_v\s*=\s*(\S+)", re.M)
 
 
@@ -76,6 +77,19 @@ def wake(spec, out):
     save(fig, axes, out, "wake.png")
 
 
+def supply_step(spec, out):
+    fig, axes = figure("Time (us)", "VREF - VREF before the step (mV)")
+    for corner in CORNERS:
+        time, (vref, _) = columns(spec / "supply" / corner / "supply.txt", 2)
+        before = [v for t, v in zip(time, vref) if STEP_START - 40e-6 <= t < STEP_START]
+        if not before:
+            raise SystemExit(f"datasheet_plots: the supply run at {corner} ends before its step")
+        settled = sum(before) / len(before)
+        shown = [(t, v) for t, v in zip(time, vref) if t >= STEP_START - 50e-6]
+        axes.plot([1e6 * t for t, _ in shown], [1e3 * (v - settled) for _, v in shown], label=corner)
+    save(fig, axes, out, "supply_step.png")
+
+
 def mismatch(spec, out):
     fig, axes = figure("VREF (mV)", "Samples")
     for corner in CORNERS:
@@ -95,9 +109,10 @@ def mismatch(spec, out):
 def main(argv):
     spec = Path(argv[0] if argv else "build/signoff/hopnap/spec")
     out = Path(argv[1] if len(argv) > 1 else "doc")
-    for plot in (temperature, supply, psrr, wake, mismatch):
+    plots = (temperature, supply, psrr, wake, supply_step, mismatch)
+    for plot in plots:
         plot(spec, out)
-    print(f"datasheet_plots: wrote five plots to {out}")
+    print(f"datasheet_plots: wrote {len(plots)} plots to {out}")
 
 
 if __name__ == "__main__":
