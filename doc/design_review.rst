@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and who reported only faults that they could show with a failing case. A second reading of the plan and the specification added two cases on start-up, and a reading of the layout plan and the first circuit, with runs at the crossings of the specification's ranges, added findings 15 to 20. Every finding below was accepted, and the table gives the fix as built, the test or run that covers it, and its status.
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and who reported only faults that they could show with a failing case. A second reading of the plan and the specification added two cases on start-up, a reading of the layout plan and the first circuit, with runs at the crossings of the specification's ranges, added findings 15 to 20, and a reading of the drawn core and of the plan's trim added findings 21 to 30. Every finding below was accepted, and the table gives the fix as built, the test or run that covers it, and its status.
 
 A status of "met" names a row that the last whole ``signoff run`` judged, with its worst figure over the three corners. Rows of ``signoff/hopnap.toml`` are simulated with ref_current and ref_output extracted from their layout (capacitance only) and ref_power and ref_startup from their schematics. "Shown" names a run made once, outside CI, whose result is quoted. "Not built" means that the part which carries the test does not exist yet, and the item stands in ``signoff/pending``.
 
@@ -20,19 +20,19 @@ A status of "met" names a row that the last whole ``signoff run`` judged, with i
      - high
      - MB, a diode of six 20 um units (W/L = 1/200) on its own mirror leg, drives MR's gate. MR is three 20 um units at W = 0.5 um. I0 is 15.1 nA at typical, 12.5 nA at slow_cold and 19.3 nA at fast_hot.
      - awake_current, wakeup_time and the VREF rows at every corner. The printed I0 against the formula comes with the model.
-     - met (82.7 nA awake at typical, 1.8 V; the model's I0 against the formula within 0.22%)
+     - met (87.1 nA awake at typical, 1.8 V; the model's I0 against the formula within 0.19%)
    * - 2
      - A pfet diode, a cascode and an nfet diode in one branch need 1.34 to 1.55 V at slow_cold against 1.295 V of VDDA.
      - high
      - Each branch holds one diode at most. M2's drain has an svt nfet cascode under the pfet diode, the M1 and MB legs are cascoded pfet outputs, the cascode gate comes from a weak pfet diode (W/L = 1/19) over a half-size copy of M1, and the mirror units are W/L = 10.
      - saturation_margin_mirror, saturation_margin_cascode and saturation_margin_sink at 1.3 V, every corner and 0, 27 and 70 C, and line and psrr at slow_cold.
-     - met (41, 169 and 10 mV of margin over 4 Vt, see finding 16)
+     - met (112, 163 and 10 mV of margin over 4 Vt, see finding 16)
    * - 3
      - VREF is the difference of MS and MF, not MD and MF, and MF's threshold is taken at VSB = VREF.
      - medium
-     - MS and MF share VG and are sized as the threshold pair, two MS units and four MF units of W = 1.4 um, L = 10 um. MF sits in an isolated p-well on VREF, so its threshold is taken at VSB = 0 (finding 16). In the layout MF's units are in the middle of the threshold row, with MS and MD mirrored on both sides, so that MD, MS and MF share one centroid. The model's in-place fit of MF's threshold comes with the model.
+     - MS and MF share VG and are sized as the threshold pair, two MS units and four MF units of W = 1.4 um, L = 10 um. MF's units sit in p-well pockets on VREF, so its threshold is taken at VSB = 0 (finding 16). In the layout the threshold row is interleaved one unit a pocket, so that MD, MS and MF share one centroid (finding 22). The model's in-place fit of MF's threshold comes with the model.
      - vref_sigma_over_mean now, model_agreement and the extracted rows later.
-     - met (sigma over mean 0.94% at worst; model_agreement 0.087 mV at worst)
+     - met (sigma over mean 1.30% at worst; model_agreement 0.084 mV at worst)
    * - 4
      - A 5 us EN-low pulse between two clock edges restarts the macro but not the timer, so READY comes 25 to 175 us early.
      - high
@@ -56,13 +56,13 @@ A status of "met" names a row that the last whole ``signoff run`` judged, with i
      - high
      - The pfet gate nodes are clamped to VDDA while HOLD_N is low, which lasts 0.1 to 0.6 us after EN rises. The kick is 50 nA to 0.3 uA. VREF is held at VSS until the delay node SD has charged from its own mirror leg, 20 to 23 us after the sense node rises, so VREF rises from below.
      - wakeup_time and wake_overshoot at every corner.
-     - met (90 us at slow_cold, overshoot at most 0.015%)
+     - met (90 us at slow_cold, overshoot at most 0.0064%)
    * - 8
      - A long MF alone leaves line sensitivity near 2.6 %/V, because the lvt pdiblc2 sets a subthreshold Early voltage near 5 V, and M2's drain follows VDD.
      - high
      - An lvt nfet cascode on MF's drain and an svt nfet cascode on M2's drain, both gated from NB.
      - line_sensitivity and psrr_100hz at every corner, and both stretch rows.
-     - met (0.14 %/V and 71 dB at worst, both stretch rows met)
+     - met (0.134 %/V and 73.6 dB at worst, both stretch rows met)
    * - 9
      - Nine flip-flops on VDD leak 17 to 32 nA at 70 C, over the 10 nA sleep limit, and a d_cosim timer draws no current in a bench.
      - high
@@ -74,13 +74,13 @@ A status of "met" names a row that the last whole ``signoff run`` judged, with i
      - low
      - The VG clamp and both VREF clamps are two nfets of L = 1 um in series.
      - temperature_coefficient at fast_hot.
-     - met (31 ppm/C at worst, 15 ppm/C at fast_hot)
+     - met (29.8 ppm/C at worst, 20.6 ppm/C at fast_hot)
    * - 11
      - Leaving one unit out of M2 moves VREF by 1 to 3.5 mV, inside every limit, so the model's planted fault would fail nothing.
      - medium
      - The model's fault builds MF with half its units, in the schematic and the layout alike, which moves the TC null far enough to fail temperature_coefficient.
      - That fault's own entry.
-     - met (caught at 620 to 710 ppm/C, and the model's VREF falls by 24 to 29 mV)
+     - met (caught at 610 to 702 ppm/C, and the model's VREF falls by 24 to 29 mV)
    * - 12
      - The stock sky130hd flow can't run CORNERS = slow fast as installed, and no platform applies a derate.
      - medium
@@ -108,19 +108,19 @@ A status of "met" names a row that the last whole ``signoff run`` judged, with i
    * - 16
      - MS's drain is VREF, about 118 mV, while 4 kT/q is 118 mV at 70 C, so MS had -4.5 mV of saturation margin at ss, 1.3 V and 70 C, and the saturation rows ran only at 0 C.
      - high
-     - MF and its cascode sit in an isolated p-well on VREF inside a deep n-well, which removes MF's body effect and raises VREF to 128 to 135 mV. MF's units went from W = 2 um to 1.4 um to put the TC null back (see the design failures).
+     - MF sits in isolated p-well on VREF inside a deep n-well (now one pocket a unit, finding 22), which removes MF's body effect and raises VREF to 128 to 135 mV. MF's units went from W = 2 um to 1.4 um to put the TC null back (see the design failures).
      - saturation_margin_sink and its two companions at every corner, at 0, 27 and 70 C.
-     - met (10.0 mV at slow_cold, 70 C; 10.0 to 16.9 mV at the crossings at 70 C, in doc/crossings.md)
+     - met (10.1 mV at slow_cold, 70 C; 10.1 to 17.0 mV at the crossings at 70 C, in doc/crossings.md)
    * - 17
      - Extracted devices are renumbered, so a bench of ref_current alone can't read M1's drain current.
      - medium
      - The block bench copies one mirror leg (two W = 10 um units on NP) into a 0 V source, after a start pulse into NG and NB.
      - block_i0 of ``signoff/hopnap_core.toml``.
-     - met (13.0 to 20.2 nA)
+     - met (13.7 to 21.0 nA)
    * - 18
      - MF's cascode MFK is an lvt device, and an implant plan that covers only the MF units extracts it as nfet_01v8.
      - medium
-     - Every lvt unit is drawn under its own lvt implant, MFK included, and MFK sits in MF's isolated p-well, away from every svt gate.
+     - Every lvt unit is drawn under its own lvt implant, MFK included, and MFK sits in a VSS pocket of its own (finding 21), away from every svt gate.
      - lvs of ref_output.
      - met
    * - 19
@@ -134,4 +134,64 @@ A status of "met" names a row that the last whole ``signoff run`` judged, with i
      - low
      - MD and MS are two repeated W = 1.4 um units each in the schematic, and the TC null was checked again on the extracted core.
      - lvs of ref_output and temperature_coefficient.
-     - met (lvs clean; TC 10 to 31 ppm/C)
+     - met (lvs clean; TC 7.2 to 29.8 ppm/C)
+   * - 21
+     - The deep n-well under MF's p-well was tied to VDDA, and the 82 fF between them coupled the supply into VREF: 56 dB of PSRR at 1 kHz, 35 dB at 100 kHz, a 6 mV dip of VREF when VDD falls from 1.8 to 1.3 V in 10 us, and a jump of 20 to 34 mV at EN's rising edge.
+     - high
+     - The whole threshold row sits in one deep n-well whose ring and strips are tied to VREF, and no well capacitor is left between VDDA and VREF. MFK sits in a VSS pocket of its own, and the three pfet cascodes are W = 10 um, L = 0.25 um, which halves the drain junctions that carried the supply's edges into NG, NB and VG.
+     - psrr_1khz (own row, at least 60 dB at 1.3 and 1.8 V), supply_step_excursion (own row, at most 0.5%) and supply_step_ready, and the wake bench's vref_edge_mv.
+     - met (PSRR at 1 kHz 70.3 dB at worst; 0.371% on the supply step at worst; 0.7 to 16.8 mV in the first 10 us after EN)
+   * - 22
+     - The threshold pair was not interleaved: MF sat alone in its p-well over a deep n-well, and MS and MD on the substrate 13.6 and 24.4 um away.
+     - medium
+     - One deep n-well holds the row as one p-well pocket a unit, D MF MD MS MF TF TS TS TF MF MS MD MF D, with MF's pockets on VREF, MD's and MS's on VSS, n-well strips between them, and four centre slots (TF, TS) kept for the trim cells, filled with dummies.
+     - lvs of ref_output, vref_sigma_over_mean and model_agreement.
+     - met (lvs clean; sigma over mean 1.30% at worst; model_agreement 0.084 mV at worst)
+   * - 23
+     - The start-up kick's leakage when hot counts as reference error, and no bench printed it.
+     - low
+     - The kick bench holds a copy of ref_startup at the running macro's node voltages and reads the kick's off current at its NG and NB ports, against I0 from a bench mirror leg. A second macro with that current taken back out gives the VREF error.
+     - kick_leakage (own row, at most 0.1% of I0, every corner at 70 C).
+     - met (0.00081% of I0 at worst, a VREF error of 0.0001 mV)
+   * - 24
+     - The datasheet said VREF is back under 0.2 mV within 2 us of EN's edge, but the hold clamp leaves VREF at about 10 mV until its release 25 to 35 us after EN.
+     - low
+     - The wake bench prints the largest VREF in the first 10 us after EN (vref_edge_mv), VREF just before the release (vref_hold_mv) and the release time (t_release_us), and the datasheet quotes them. The clamp is left as it is, because VREF is not used before READY.
+     - The wake bench's printed figures at every corner.
+     - shown in every run (8.8 to 12.9 mV during the hold, released 24 to 35 us after EN)
+   * - 25
+     - The model predicted 0.83% sigma over mean, below the 95% band of a 200-sample run of the mismatch bench.
+     - medium
+     - The model takes VREF's sensitivities from .sens on copies of the drawn blocks, since MB works in moderate inversion and the loop's terms were 1.5 to 4 times larger than Oguey's square law gives, and each unit's sigma from the kit's delvto, which scales the nfet_01v8 draw by size factors.
+     - ``make mismatch200`` outside CI, against the model at the same corner.
+     - shown (the model's 1.068% against 1.064% from 200 samples at typical, inside the band of 0.969 to 1.180%, and inside the band at slow_cold and fast_hot too)
+   * - 26
+     - The corners move both nfet flavours together and hide most of VREF's spread between dies, about 7% sigma by the kit's process statistics.
+     - high
+     - Every bench reads dsvt and dlvt from one include, which set the kit's independent threshold shifts of the two flavours. The wake and tc rows are repeated at every combination of plus and minus 13 mV, and the model predicts VREF at the two skews. The trim, which removes the spread, is not built.
+     - skew_vref, skew_wakeup_time, skew_ready_margin and skew_temperature_coefficient (own rows), the model's vref_skew_error_mv, and the trim bench's skew cases once the trim is built.
+     - met for the skews (VREF 100.5 to 163.6 mV, TC 38.3 ppm/C, wake 92.6 us and READY 441.7 us at worst); the trim is not built (``trim`` in ``signoff/pending``)
+   * - 27
+     - Binary trim segments of unlike units don't track over the corners, and the worst step sits at the default code.
+     - high
+     - Identical trim cells, thermometer-coded top bits, binary weighting only in the lowest bits from copies of one unit, and the mid code off a major carry.
+     - A sweep of every code at each corner, monotonic with no step over 1.5 times the nominal (own row).
+     - not built (``trim`` in ``signoff/pending``)
+   * - 28
+     - Six bits could not give the range at the step.
+     - medium
+     - Seven bits, TRIM[6:0], covering at least minus 22% to plus 22% in steps of at most 0.35%.
+     - The trim bench's rows.
+     - not built (``trim`` in ``signoff/pending``)
+   * - 29
+     - A search that rewrites a one-time store at every step can't run on a fuse or OTP.
+     - medium
+     - The search runs through the trim register's volatile override, and the final code is burnt once and checked after a power-up.
+     - The datasheet's production procedure and the trim bench, which applies the code the same way.
+     - not built (``trim`` in ``signoff/pending``)
+   * - 30
+     - Crossing the two lowest trim bits moves the result by about one step, so a bit-order fault could escape depending on the seeds.
+     - low
+     - The planted fault reverses the whole TRIM bus at the trim cells and aims at the code sweep's largest-step row.
+     - That fault's entry.
+     - not built (``trim`` in ``signoff/pending``)

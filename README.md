@@ -1,6 +1,6 @@
 # hopnap
 
-hopnap is a nanopower voltage-reference hard macro for SKY130 (sky130A). It is an all-subthreshold threshold-difference reference: a self-biased loop makes a bias current I0 of about 15 nA, and an output branch turns it into VREF, the difference between the gate-source voltages of an nfet_01v8 (MS) and an nfet_01v8_lvt (MF) that carry the same current. MF sits in an isolated p-well on VREF, so it has no body effect. VREF is about 132 mV and drives a 5 pF load. The macro runs from one 1.3 to 1.8 V rail over 0 to 70 C, draws about 83 nA awake and a few pA asleep, and sleeps while EN is low. The datasheet is `doc/datasheet.md`. A small ready timer in SystemVerilog, placed in the chip's always-on digital domain, tells the system when VREF is good.
+hopnap is a nanopower voltage-reference hard macro for SKY130 (sky130A). It is an all-subthreshold threshold-difference reference: a self-biased loop makes a bias current I0 of about 15 nA, and an output branch turns it into VREF, the difference between the gate-source voltages of an nfet_01v8 (MS) and an nfet_01v8_lvt (MF) that carry the same current. The threshold row sits in one deep n-well tied to VREF, with every MF unit in a p-well pocket on VREF, so MF has no body effect. VREF is about 132 mV and drives a 5 pF load. The macro runs from one 1.3 to 1.8 V rail over 0 to 70 C, draws about 87 nA awake and a few pA asleep, and sleeps while EN is low. The datasheet is `doc/datasheet.md`. A small ready timer in SystemVerilog, placed in the chip's always-on digital domain, tells the system when VREF is good.
 
 ```
  VDD ──┬──────────────────────────────────────────────────────────┐
@@ -14,54 +14,62 @@ hopnap is a nanopower voltage-reference hard macro for SKY130 (sky130A). It is a
 
 ## Results
 
-The core, ref_current and ref_output, is drawn by `layout/hopnap_core.py` and is clean in Magic's and the kit's KLayout DRC and in netgen LVS (`signoff run signoff/hopnap_core.toml`, SIGNOFF PASS).
+The core, ref_current and ref_output, is drawn by `layout/hopnap_core.py` and is clean in Magic's and the kit's KLayout DRC and in netgen LVS (`signoff run signoff/hopnap_core.toml`, SIGNOFF PASS). In ref_output the threshold pair is interleaved one unit a p-well pocket in a deep n-well tied to VREF, with four centre slots kept for the trim cells.
 
 | Cell | Area | Size |
 |---|---|---|
 | ref_current | 6068.5 um2 | 230.8 x 26.3 um |
-| ref_output | 2158.2 um2 | 180.4 x 12.0 um |
+| ref_output | 2455.4 um2 | 205.2 x 12.0 um |
 
 ![Drawn core: ref_current above, ref_output below](doc/layout.png)
 
-The table below is `build/signoff/hopnap/spec/table.md` from `signoff run signoff/hopnap.toml` on this tree (verdict SIGNOFF PASS). Every figure of the macro is simulated with ref_current and ref_output extracted from their layout (capacitance only, from `signoff extract`) and with ref_power and ref_startup from their hand-written schematics, at the corners typical (tt, 1.55 V, 27 C), slow_cold (ss, 1.3 V, 0 C) and fast_hot (ff, 1.8 V, 70 C). The sign-off command marks such a row "met on the schematic", because two of the four blocks are not drawn. The model's row compares the model with the extracted core, and the timer's rows come from its Icarus benches and the stock OpenROAD flow.
+The table below is `build/signoff/hopnap/spec/table.md` from `make signoff` on commit 45f8059 (verdict SIGNOFF PASS), the circuit that CI signs off. Every figure of the macro is simulated with ref_current and ref_output extracted from their layout (capacitance only, from `signoff extract`) and with ref_power and ref_startup from their hand-written schematics, at the corners typical (tt, 1.55 V, 27 C), slow_cold (ss, 1.3 V, 0 C) and fast_hot (ff, 1.8 V, 70 C). The sign-off command marks such a row "met on the schematic", because two of the four blocks are not drawn. The model's row compares the model with the extracted core, and the timer's rows come from its Icarus benches and the stock OpenROAD flow. The rows after the stretch rows are the project's own. The skew rows repeat wake and tc at every combination of plus and minus 13 mV on the kit's independent threshold shifts of the two nfet flavours (dsvt and dlvt), which the corners leave at zero.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF settled after enable, typical corner | at least 0.1, at most 0.4 | 0.13176 | V | typical | 0.13176 | 0.13176 | met on the schematic |
-| VREF settled after enable, every corner | at least 0.08, at most 0.45 | 0.12855 | V | slow_cold | 0.12855 | 0.13521 | met on the schematic |
-| TC by box method, 0 to 70 C, extracted | at most 250 | 30.759 | ppm/C | slow_cold | 10.192 | 30.759 | met on the schematic |
-| Line sensitivity, 1.3 to 1.8 V at 27 C, extracted | at most 1.5 | 0.13656 | %/V | slow_cold temp=27 | 0.113 | 0.13656 | met on the schematic |
-| PSRR at 100 Hz, at 1.3 V and 1.8 V, extracted | at least 40 | 71.157 | dB | slow_cold vdd=1.8 | 71.157 | 73.89 | met on the schematic |
-| VREF sigma over mean before trim, under mismatch | at most 0.02 | 0.0093536 |  | fast_hot, sigma/mean of 30 samples | 0.0091163 | 0.0093536 | met on the schematic |
-| Awake supply current, typical, 1.8 V, 27 C, transistors | at most 200 | 82.731 | nA | typical temp=27 vdd=1.8 | 82.731 | 82.731 | met on the schematic |
-| Sleep supply current, every corner and at 70 C, transistors | at most 10 | 0.012999 | nA | fast_hot temp=70 | 0.0052072 | 0.012999 | met on the schematic |
-| Enable to VREF within 0.5% of its settled value, 5 pF load, transistors | at most 500 | 90.376 | us | slow_cold | 57.86 | 90.376 | met on the schematic |
-| READY at its default count rises after VREF is within 0.5% | at least 0 | 443.94 | us | slow_cold | 443.94 | 476.46 | met on the schematic |
-| Supply ramp of 1 us and 1 ms, end of ramp to VREF within 0.5%, transistors | at most 500 | 90.664 | us | slow_cold t_ramp=1e-06 | 0 | 90.664 | met on the schematic |
-| Model against transistors, VREF at 0, 27 and 70 C, worst error | at most 1 | 0.087481 | mV | slow_cold | 0.065631 | 0.087481 | met |
+| VREF settled after enable, typical corner | at least 0.1, at most 0.4 | 0.13185 | V | typical | 0.13185 | 0.13185 | met on the schematic |
+| VREF settled after enable, every corner | at least 0.08, at most 0.45 | 0.12864 | V | slow_cold | 0.12864 | 0.13535 | met on the schematic |
+| TC by box method, 0 to 70 C, extracted | at most 250 | 29.792 | ppm/C | slow_cold | 7.1938 | 29.792 | met on the schematic |
+| Line sensitivity, 1.3 to 1.8 V at 27 C, extracted | at most 1.5 | 0.13429 | %/V | slow_cold temp=27 | 0.13166 | 0.13429 | met on the schematic |
+| PSRR at 100 Hz, at 1.3 V and 1.8 V, extracted | at least 40 | 73.635 | dB | fast_hot vdd=1.3 | 73.635 | 76.098 | met on the schematic |
+| VREF sigma over mean before trim, under mismatch | at most 0.02 | 0.012979 |  | fast_hot, sigma/mean of 30 samples | 0.012381 | 0.012979 | met on the schematic |
+| Awake supply current, typical, 1.8 V, 27 C, transistors | at most 200 | 87.143 | nA | typical temp=27 vdd=1.8 | 87.143 | 87.143 | met on the schematic |
+| Sleep supply current, every corner and at 70 C, transistors | at most 10 | 0.012999 | nA | fast_hot temp=70 | 0.0052071 | 0.012999 | met on the schematic |
+| Enable to VREF within 0.5% of its settled value, 5 pF load, transistors | at most 500 | 90.376 | us | slow_cold | 58.36 | 90.376 | met on the schematic |
+| READY at its default count rises after VREF is within 0.5% | at least 0 | 443.94 | us | slow_cold | 443.94 | 475.96 | met on the schematic |
+| Supply ramp of 1 us and 1 ms, end of ramp to VREF within 0.5%, transistors | at most 500 | 90.764 | us | slow_cold t_ramp=1e-06 | 0 | 90.764 | met on the schematic |
+| Model against transistors, VREF at 0, 27 and 70 C, worst error | at most 1 | 0.084186 | mV | slow_cold | 0.063064 | 0.084186 | met |
 | Ready timer, self-checking bench against its model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Ready timer, reset test in Icarus, unknown outputs | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Ready timer, worst setup slack at slow and fast corners, 5% derate | at least 0 | 995.04 | ns | typical | 995.04 | 995.04 | met |
 | Ready timer, worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.2079 | ns | typical | 0.2079 | 0.2079 | met |
 | Ready timer, routing violations after the stock flow | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Stretch: PSRR at 100 Hz, at 1.3 V and 1.8 V | at least 55 | 71.157 | dB | slow_cold vdd=1.8 | 71.157 | 73.89 | met on the schematic (stretch) |
-| Stretch: line sensitivity, 1.3 to 1.8 V at 27 C | at most 0.5 | 0.13656 | %/V | slow_cold temp=27 | 0.113 | 0.13656 | met on the schematic (stretch) |
-| Overshoot of VREF above its settled value at wake | at most 0.5 | 0.015458 | % | fast_hot | 0 | 0.015458 | met on the schematic |
-| READY after VREF is within 0.5%, after a 5 us EN-low pulse | at least 0 | 448.44 | us | slow_cold | 448.44 | 476.96 | met on the schematic |
-| VREF after a supply ramp, within the VREF window of every corner | at least 0.08, at most 0.45 | 0.12855 | V | slow_cold t_ramp=0.001 | 0.12855 | 0.13521 | met on the schematic |
-| Worst VSD minus 4 Vt of the pfet mirror units, 1.3 V | at least 0 | 41.28 | mV | slow_cold temp=0 | 41.28 | 91.408 | met on the schematic |
-| Worst VDS minus 4 Vt of the pfet and nfet cascodes, 1.3 V | at least 0 | 168.66 | mV | slow_cold temp=0 | 168.66 | 248.18 | met on the schematic |
-| Worst VDS minus 4 Vt of the nfet sinks (M2, MS, MF and the bias sink), 1.3 V | at least 0 | 9.9922 | mV | slow_cold temp=70 | 9.9922 | 40.83 | met on the schematic |
-| Output impedance of VREF at 100 Hz, without the load capacitor | at most 5000 | 2925.7 | kOhm | slow_cold | 2258.1 | 2925.7 | met on the schematic |
+| Stretch: PSRR at 100 Hz, at 1.3 V and 1.8 V | at least 55 | 73.635 | dB | fast_hot vdd=1.3 | 73.635 | 76.098 | met on the schematic (stretch) |
+| Stretch: line sensitivity, 1.3 to 1.8 V at 27 C | at most 0.5 | 0.13429 | %/V | slow_cold temp=27 | 0.13166 | 0.13429 | met on the schematic (stretch) |
+| Overshoot of VREF above its settled value at wake | at most 0.5 | 0.0064278 | % | fast_hot | 0 | 0.0064278 | met on the schematic |
+| PSRR at 1 kHz, at 1.3 V and 1.8 V | at least 60 | 70.312 | dB | slow_cold vdd=1.3 | 70.312 | 72.393 | met on the schematic |
+| READY after VREF is within 0.5%, after a 5 us EN-low pulse | at least 0 | 447.94 | us | slow_cold | 447.94 | 476.46 | met on the schematic |
+| VREF after a supply ramp, within the VREF window of every corner | at least 0.08, at most 0.45 | 0.12864 | V | slow_cold t_ramp=0.001 | 0.12864 | 0.13535 | met on the schematic |
+| VREF excursion while VDD steps from 1.8 to 1.3 V and back in 10 us | at most 0.5 | 0.37059 | % | fast_hot | 0.33801 | 0.37059 | met on the schematic |
+| READY stays high while VDD steps from 1.8 to 1.3 V and back | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
+| Off current of the start-up kick into the running loop, share of I0, 70 C | at most 0.1 | 0.00080983 | % | slow_cold temp=70 | 0.00071079 | 0.00080983 | met on the schematic |
+| VREF settled after enable, at die-to-die threshold skews of 13 mV | at least 0.08, at most 0.45 | 0.10047 | V | slow_cold dlvt=13 dsvt=-13 | 0.10047 | 0.16361 | met on the schematic |
+| Enable to VREF within 0.5%, at die-to-die threshold skews of 13 mV | at most 500 | 92.635 | us | slow_cold dlvt=13 dsvt=13 | 57.36 | 92.635 | met on the schematic |
+| READY after VREF is within 0.5%, at die-to-die threshold skews of 13 mV | at least 0 | 441.69 | us | slow_cold dlvt=13 dsvt=13 | 441.69 | 476.96 | met on the schematic |
+| TC by box method, 0 to 70 C, at die-to-die threshold skews of 13 mV | at most 250 | 38.302 | ppm/C | fast_hot dlvt=13 dsvt=-13 | 6.8066 | 38.302 | met on the schematic |
+| Worst VSD minus 4 Vt of the pfet mirror units, 1.3 V | at least 0 | 111.52 | mV | slow_cold temp=0 | 111.52 | 193.88 | met on the schematic |
+| Worst VDS minus 4 Vt of the pfet and nfet cascodes, 1.3 V | at least 0 | 162.75 | mV | fast_hot temp=70 | 162.75 | 207.23 | met on the schematic |
+| Worst VDS minus 4 Vt of the nfet sinks (M2, MS, MF and the bias sink), 1.3 V | at least 0 | 10.087 | mV | slow_cold temp=70 | 10.087 | 40.911 | met on the schematic |
+| Output impedance of VREF at 100 Hz, without the load capacitor | at most 5000 | 2761.5 | kOhm | slow_cold | 2145.9 | 2761.5 | met on the schematic |
 
 The two rows on the drawn blocks alone come from `signoff run signoff/hopnap_core.toml`, on the extracted cells:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| I0 of ref_current alone, read through a bench mirror leg | at least 10, at most 25 | 13.046 | nA | slow_cold | 13.046 | 20.164 | met |
-| VREF of ref_output alone, biased from a bench I0 of 15 nA | at least 0.08, at most 0.45 | 0.12923 | V | slow_cold | 0.12923 | 0.13337 | met |
+| I0 of ref_current alone, read through a bench mirror leg | at least 10, at most 25 | 13.688 | nA | slow_cold | 13.688 | 21.013 | met |
+| VREF of ref_output alone, biased from a bench I0 of 15 nA | at least 0.08, at most 0.45 | 0.12907 | V | slow_cold | 0.12907 | 0.13323 | met |
 
-Every row of the specification is met. `signoff/pending` holds only the one-time VREF trim and its production procedure, which are later work and which the sign-off command does not judge. `doc/crossings.md` holds the short benches at the crossings of supply, temperature and process, which `make crossings` runs outside CI.
+Every row of the specification is met. `signoff/pending` holds only the one-time VREF trim and its production procedure, which are later work. `doc/crossings.md` holds the short benches at the crossings of supply, temperature and process, which `make crossings` runs outside CI, and `make mismatch200` runs the 200-sample mismatch check of the model, also outside CI (figures in the datasheet).
 
 ## Ports
 
@@ -85,12 +93,13 @@ make            # builds the timer for d_cosim and runs the wake bench at typica
 make layout     # draws build/gds/ref_current.gds and build/gds/ref_output.gds
 make test       # the project's tests, then signoff run on each configuration in signoff/
 make crossings  # the short benches at the crossings, written to doc/crossings.md
+make mismatch200 MISMATCH_CORNER=typical  # 200 fixed-seed mismatch samples against the model
 make flow       # the ready timer through the stock OpenROAD flow (flow/run.sh)
 ```
 
 The datasheet is `doc/datasheet.md`. Its plots are redrawn from the run folders of the last `signoff run signoff/hopnap.toml` by `python3 doc/datasheet_plots.py` (matplotlib) and `$PYTHON_EXE doc/layout_png.py`.
 
-`make` prints VREF (vref_v), the settle time after EN (t_settle_us) and READY's margin over it (ready_margin_us). `make test` is the test command that CI (`.ci/run`) calls. It runs the netlist rule check (`tools/netlist_rules.py`) and the pytest tests, draws the core, and then runs `signoff run` whole on both configurations: every bench at every corner on the extracted core, the fixed-seed mismatch run, the model, the timer's testbench and reset test in Icarus, the timer's flow, DRC, LVS and extraction of the drawn cells, and the planted faults.
+`make` draws the core and prints VREF (vref_v), the settle time after EN (t_settle_us) and READY's margin over it (ready_margin_us). CI runs it first on its clean checkout. `make test` is the test command that CI (`.ci/run`) calls. It runs the netlist rule check (`tools/netlist_rules.py`) and the pytest tests, draws the core, and then runs `signoff run` whole on both configurations: every bench at every corner on the extracted core, the fixed-seed mismatch run, the model, the timer's testbench and reset test in Icarus, the timer's flow, DRC, LVS and extraction of the drawn cells, and the planted faults.
 
 ## Tools
 
@@ -111,8 +120,8 @@ The datasheet is `doc/datasheet.md`. Its plots are redrawn from the run folders 
 | `tb/` | the timer's self-checking testbench, its reset test and the script that runs both |
 | `flow/` | the timer's flow script, its configuration and SDC |
 | `model/` | `hopnap_model.py`, the model of errors and noise |
-| `benches/` | plain ngspice decks, one a bench |
+| `benches/` | plain ngspice decks, one a bench, with `process.inc`, which every deck includes for the die-to-die threshold shifts dsvt and dlvt (mV, 0 by default) |
 | `layout/` | `hopnap_core.py`, which draws ref_current and ref_output |
 | `signoff/` | the macro's configuration with the locked limits, the drawn core's configuration, and the pending list |
-| `tools/`, `tests/` | the netlist rule check, the crossings runner, their tests and test inputs, and the planted faults |
+| `tools/`, `tests/` | the netlist rule check, the crossings runner, the 200-sample mismatch band, their tests and test inputs, and the planted faults |
 | `doc/` | the datasheet with its plots and their scripts, the design review table, the notes on design failures and the crossings |

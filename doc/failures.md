@@ -48,7 +48,7 @@ Fix: the kick pfets now hang on KP, driven through two small inverters from SN, 
 
 MS's drain is VREF, and on the first circuit VREF was 114 to 122 mV, while 4 kT/q is 118 mV at 70 C. The saturation rows ran only at slow_cold (0 C), where MS had 20 mV to spare, so nothing failed. At ss, 1.3 V and 70 C MS's margin was -4.5 mV. MF's body was the substrate, and its threshold at VSB = VREF lowered VREF by about 25 mV.
 
-Fix: MF and its cascode MFK sit in an isolated p-well on VREF, inside a deep n-well tied to VDDA, so MF has no body effect. With MF's units at W = 2 um VREF rose to 143 to 151 mV, but the box TC went to 255 ppm/C at slow_cold and 277 ppm/C at fast_hot, because the PTAT term was now too large. MF's units became W = 1.4 um, the size of the MS and MD units, so that MF is twice MS in W/L. On the schematic (`signoff sim` of tc and line) VREF is then 128 to 135 mV, the TC is 10, 29 and 17 ppm/C at typical, slow_cold and fast_hot, and the sink's worst margin is 9.8 mV at ss, 1.3 V and 70 C. The saturation rows now run at every corner and at 0, 27 and 70 C.
+Fix: MF and its cascode MFK sit in an isolated p-well on VREF, inside a deep n-well tied to VDDA (later tied to VREF, see below), so MF has no body effect. With MF's units at W = 2 um VREF rose to 143 to 151 mV, but the box TC went to 255 ppm/C at slow_cold and 277 ppm/C at fast_hot, because the PTAT term was now too large. MF's units became W = 1.4 um, the size of the MS and MD units, so that MF is twice MS in W/L. On the schematic (`signoff sim` of tc and line) VREF is then 128 to 135 mV, the TC is 10, 29 and 17 ppm/C at typical, slow_cold and fast_hot, and the sink's worst margin is 9.8 mV at ss, 1.3 V and 70 C. The saturation rows now run at every corner and at 0, 27 and 70 C.
 
 ## A dummy floated in the first extraction of ref_output
 
@@ -67,3 +67,21 @@ Fix: the model fits this ratio, linear in temperature, from its bench copy of th
 With RST_N low from its declaration, Icarus gave the asynchronous clear no falling edge to act on, so READY stayed unknown until the first clock edge at 15.3 us, and the test counted 15 unknown samples on the clean RTL. In silicon the clear is a level and acts at once.
 
 Fix: the reset test leaves RST_N unknown for 1 ns after power-up, as a supply that is still rising would, and then drives it low, which gives the clear its edge. It reports no unknown output on the clean RTL and 778 on a copy of the timer without its reset.
+
+## The deep n-well on VDDA coupled the supply into VREF
+
+The first drawn ref_output put MF's four lvt units in one isolated p-well on VREF, and the n-well ring tied its deep n-well to VDDA. Magic extracted the 82 fF between that p-well and the deep n-well as a capacitor from VDDA to VREF, a 1.6% divider against the 5 pF load. At typical PSRR fell to 55.6 dB at 1 kHz and 35 dB at 100 kHz, against 69.3 to 72.2 dB at 1 kHz on the schematic, the supply bench's dip from 1.8 to 1.3 V moved VREF by 4.8%, and VREF jumped 26 mV at EN's rising edge. The same extracted netlist with only that capacitor moved to VSS gave 68.9 dB at 1 kHz and a jump of 2.4 mV (`signoff sim` with `extracted` set on a scratch configuration, not kept).
+
+Fix: the whole threshold row sits in one deep n-well, as one p-well pocket a unit, D MF MD MS MF TF TS TS TF MF MS MD MF D. MF's pockets are on VREF and MD's and MS's on VSS, and the ring and the n-well strips between pockets are on VREF. What is left between VDDA and VREF is 0.6 fF of wiring, and PSRR at 1 kHz came back to 67.9 to 70.6 dB over the corners.
+
+## VREF moved 0.54% on a supply step
+
+With the deep n-well on VREF, the supply bench still gave 0.544, 0.538 and 0.544% at typical, slow_cold and fast_hot, against the project's own limit of 0.5%. VDD falls at 50 mV/us, and every capacitance from VDDA into the reference injects C dV/dt against an I0 of 15 nA. Removing one coupling at a time in copies of the run deck split the error into two paths of about equal size. I0 fell by 15% during the ramp, mostly through the drain junctions of the W = 20 um pfet cascodes on NG, NB and VG and through NP's capacitance to VSS. Inside ref_output, MFK's drain junction at VDDA sat on its VREF pocket and pulled VREF itself, and NB's dip reached VREF through MFK and MF's drain. A pocket on NF for MFK was tried too and dropped, because NF sits about 0.2 V above the deep n-well on VREF and that junction would be forward biased in silicon, which the extraction does not show.
+
+Fix: MFK sits in a VSS pocket of its own, and the three pfet cascodes (XPBC, XPCC, XPOC) went from W = 20 um, L = 0.5 um to W = 10 um, L = 0.25 um, which keeps their W/L and halves their drain junctions. The supply bench now gives 0.356, 0.338 and 0.371%. A cascode of W = 10 um, L = 0.5 um with the cascode bias diode at L = 4 um gave about the same excursion but left the mirror units 6 mV of margin at slow_cold and raised the line sensitivity to 0.20 %/V, so it was not kept.
+
+## The model's mismatch spread was low
+
+The model predicted 0.83% sigma over mean at typical, while 200 samples of the mismatch bench (seeds 1 to 200) gave 1.105% on the core as drawn then, whose 95% band is 1.007 to 1.226%. The model took VREF's sensitivity to each group's threshold from Oguey's square law, but MB works in moderate inversion, so I0 reacts 1.5 to 4 times harder to the pfet mirror, the K pair and MR and MB than that law gives. The prediction also used Pelgrom's area term alone, while the kit scales the draw of nfet_01v8 by size factors of W and L (1.14 for the MS and MD units, 1.45 for MR).
+
+Fix: the model takes the sensitivities from `.sens` on copies of the drawn blocks and each unit's sigma from the kit's own delvto expression. On the circuit as signed off it predicts 1.068, 1.034 and 1.079% at typical, slow_cold and fast_hot, against 1.064, 1.022 and 1.077% from 200 samples of the mismatch bench, inside the 95% band at every corner (`make mismatch200`).
