@@ -758,8 +758,9 @@ def run(env, out=print):
     figures["tc_model_ppm"] = 1e6 * (max(sweep) - min(sweep)) / (np.mean(sweep) * 70)
 
     # mismatch at the run's corner
-    figures["mismatch_sigma_mv"] = 1e3 * spread(weights, forms)
-    figures["mismatch_sigma_over_mean_pct"] = 100 * spread(weights, forms) / vref
+    sigma = spread(weights, forms)
+    figures["mismatch_sigma_mv"] = 1e3 * sigma
+    figures["mismatch_sigma_over_mean_pct"] = 100 * sigma / vref
 
     # die-to-die skews at the run's corner
     predicted = [vref + skew_shift(weights, forms, 1e-3 * dsvt, 1e-3 * dlvt)
