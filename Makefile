@@ -9,7 +9,7 @@ SIGNOFF  ?= signoff
 PYTHON_EXE ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-NETLISTS := spice/hopnap.spice spice/ref_power.spice spice/ref_current.spice \
+NETLISTS := spice/hopnap.spice spice/ref_power.spice spice/ref_current.spice spice/ref_trim.spice \
             spice/ref_startup.spice spice/ref_output.spice
 
 .PHONY: all rtl wake rules layout crossings mismatch200 test signoff synth flow clean
@@ -30,7 +30,9 @@ rules:
 	$(PYTHON) tools/netlist_rules.py --drawn ref_current,ref_output $(NETLISTS)
 
 # ref_current and ref_output GDS, drawn with the klayout module
+# The trim banks of the schematic and of the layout come from one description.
 layout:
+	$(PYTHON) tools/trim_banks.py
 	$(PYTHON_EXE) layout/hopnap_core.py $(BUILD)/gds
 
 # short benches at the crossings of supply, temperature and process, outside CI

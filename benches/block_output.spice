@@ -1,13 +1,20 @@
 * ref_output alone: VREF with its mirror and cascode gates biased from I0 by the bench
 
 .include process.inc
+.include trim_mid.inc
+.include ../spice/ref_trim.spice
 
 * supply and controls
 vdda vdda 0 {vdd}
 vsleep sleep 0 0
 vhold vref_hold 0 0
 
-x1 vdda 0 sleep vref_hold np vpc nb vref ref_output
+* trim lines at the mid code, from the macro's own decoder
+xtrim vdda 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ b0 b1 b2 b3 b0n b1n b2n b3n t1 t2 t3 t4 t5 t6 t7 t1n t2n t3n t4n t5n t6n t7n ref_trim
+
+x1 vdda 0 sleep vref_hold np vpc nb vref
++ b0 b1 b2 b3 b0n b1n b2n b3n t1 t2 t3 t4 t5 t6 t7 t1n t2n t3n t4n t5n t6n t7n ref_output
 xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * bias, copies of ref_current's diodes at I0 = 15 nA

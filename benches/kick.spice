@@ -2,13 +2,14 @@
 
 .include ../spice/hopnap.spice
 .include process.inc
+.include trim_mid.inc
 
 * supply, enable and load
 vsup vsup 0 {vdd}
 rsup vsup vdd 10
 ven en_src 0 {vdd}
 ren en_src en 1k
-x1 vdd 0 en vref hopnap
+x1 vdd 0 en vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * live operating point, as in tc
@@ -41,7 +42,7 @@ ehalf half 0 x1.vdda 0 0.5
 * second macro, with the copy's port currents taken back out of its NG and NB
 * Both macros are solved in one operating point, and the difference of their
 * VREFs is the error that the kick makes.
-x3 vdd 0 en vref3 hopnap
+x3 vdd 0 en vref3 trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 xcl3 vref3 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 fkng x3.ng 0 vkng 1
 fknb x3.nb 0 vknb 1

@@ -1,6 +1,7 @@
 * hopnap supply rejection at 100 Hz, 1 kHz and 10 kHz
 .include ../spice/hopnap.spice
 .include process.inc
+.include trim_mid.inc
 
 * supply, with the AC stimulus
 vsup vsup 0 dc {vdd} ac 1
@@ -11,7 +12,7 @@ ven ven 0 {vdd}
 ren ven en 1k
 
 * macro and load
-x1 vdd 0 en vref hopnap
+x1 vdd 0 en vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * The loop has a dead state at zero current, and ngspice falls back to a

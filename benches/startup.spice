@@ -1,6 +1,7 @@
 * hopnap start-up on a supply ramp, against a reference instance
 .include ../spice/hopnap.spice
 .include process.inc
+.include trim_mid.inc
 
 * timing
 .param t_ramp=1e-3
@@ -15,7 +16,7 @@
 vsup vsup 0 pwl(0 0 {t_start} 0 {t_end} {vdd})
 rsup vsup vdd 10
 ren vdd en 1k
-x1 vdd 0 en vref hopnap
+x1 vdd 0 en vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * reference instance, steady supply and a wake at 20 us
@@ -23,7 +24,7 @@ vsupr vsupr 0 {vdd}
 rsupr vsupr vddr 10
 venr venr 0 pwl(0 0 20u 0 20.01u {vdd})
 renr venr enr 1k
-x2 vddr 0 enr vrefr hopnap
+x2 vddr 0 enr vrefr trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 xclr vrefr 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * timer clock and reset

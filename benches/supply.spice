@@ -2,6 +2,7 @@
 
 .include ../spice/hopnap.spice
 .include process.inc
+.include trim_mid.inc
 
 * The steps span the whole supply range at every corner, so the corner's own
 * vdd is not used here. EN follows VDD, as a driver in the VDD domain would.
@@ -23,7 +24,7 @@
 * supply and load
 vsup vsup 0 pwl(0 {vhigh} {t_down} {vhigh} {t_down + t_edge} {vlow} {t_up} {vlow} {t_up + t_edge} {vhigh})
 rsup vsup vdd 10
-x1 vdd 0 en vref hopnap
+x1 vdd 0 en vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * pin drivers

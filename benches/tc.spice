@@ -2,12 +2,13 @@
 
 .include ../spice/hopnap.spice
 .include process.inc
+.include trim_mid.inc
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 10
 ven en_src 0 {vdd}
 ren en_src en 1k
-x1 vdd 0 en vref hopnap
+x1 vdd 0 en vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * one unit of each flavour of the threshold pair, at VGS = 0.45 V, VDS = 0.1 V

@@ -1,6 +1,7 @@
 * hopnap output impedance of VREF, without its load capacitor
 .include ../spice/hopnap.spice
 .include process.inc
+.include trim_mid.inc
 
 * supply and enable
 vsup vsup 0 {vdd}
@@ -9,7 +10,7 @@ ven ven 0 {vdd}
 ren ven en 1k
 
 * macro, driven at VREF by a 1 A AC test current
-x1 vdd 0 en vref hopnap
+x1 vdd 0 en vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 itest 0 vref dc 0 ac 1
 
 * live operating point, as in psrr
