@@ -1,0 +1,120 @@
+* hopnap trim sweep: VREF at every code, at 27 C and 1.55 V
+
+.include ../spice/hopnap.spice
+.include process.inc
+
+* production test supply and EN, whatever the corner
+vsup vsup 0 1.55
+rsup vsup vdd 10
+ven en_src 0 1.55
+ren en_src en 1k
+
+x1 vdd 0 en vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
+xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* TRIM through the register's volatile override
+vtrim6 ntrim6 0 1.55
+vtrim5 ntrim5 0 0
+vtrim4 ntrim4 0 0
+vtrim3 ntrim3 0 0
+vtrim2 ntrim2 0 0
+vtrim1 ntrim1 0 0
+vtrim0 ntrim0 0 0
+rtrim6 ntrim6 trim6 1k
+rtrim5 ntrim5 trim5 1k
+rtrim4 ntrim4 trim4 1k
+rtrim3 ntrim3 trim3 1k
+rtrim2 ntrim2 trim2 1k
+rtrim1 ntrim1 trim1 1k
+rtrim0 ntrim0 trim0 1k
+
+* live operating point
+* Every measurement is an operating point. Starting from the running loop, with the
+* start-up sense node high, each one takes well under a second; a dead loop is caught
+* below by its VREF.
+.nodeset v(x1.xstartup.sn)=1.55 v(x1.xstartup.sd)=1.55 v(x1.vref_hold)=0 v(vref)=0.14
+.nodeset v(x1.nb)=0.72 v(x1.ng)=0.47 v(x1.np)=0.8 v(x1.vpc)=0.65 v(x1.vdda)=1.55
+.nodeset v(x1.xoutput.vg)=0.37 v(x1.xoutput.nf)=0.35 v(x1.xoutput.npo)=1.28
+.option itl1=500 itl2=500
+* A step is 0.6 mV, so the default 0.1% tolerance on VREF would be a fifth of one.
+.option reltol=1e-6 vntol=1e-9
+
+.control
+set num_threads=1
+save v(vref)
+set temp=27
+
+* the sweep is kept in the const plot so that every operating point sees it
+setplot const
+let top = 1.55
+let sweep = unitvec(128)
+let code = 0
+let dead = 0
+
+while code < 128
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  let b4 = floor(code/16) - 2*floor(code/32)
+  let b5 = floor(code/32) - 2*floor(code/64)
+  let b6 = floor(code/64) - 2*floor(code/128)
+  let vb0 = top*b0
+  let vb1 = top*b1
+  let vb2 = top*b2
+  let vb3 = top*b3
+  let vb4 = top*b4
+  let vb5 = top*b5
+  let vb6 = top*b6
+  alter vtrim0 dc = $&vb0
+  alter vtrim1 dc = $&vb1
+  alter vtrim2 dc = $&vb2
+  alter vtrim3 dc = $&vb3
+  alter vtrim4 dc = $&vb4
+  alter vtrim5 dc = $&vb5
+  alter vtrim6 dc = $&vb6
+  op
+  let measured = v(vref)
+  if measured < 0.05
+    let dead = 1
+  end
+  let sweep[code] = measured
+  echo "sweep code $&code vref $&measured"
+  let code = code + 1
+end
+
+* steps against the nominal, (VREF(127) - VREF(0)) / 127
+setplot const
+let nominal = (sweep[127] - sweep[0])/127
+let largest = sweep[1] - sweep[0]
+let smallest = largest
+let code = 2
+while code < 128
+  let step = sweep[code] - sweep[code - 1]
+  if step > largest
+    let largest = step
+  end
+  if step < smallest
+    let smallest = step
+  end
+  let code = code + 1
+end
+if dead = 0
+  let trim_step_max_ratio = largest/nominal
+  let trim_step_min_ratio = smallest/nominal
+  let trim_step_nominal_mv = 1000*nominal
+  let trim_step_nominal_pct = 100*nominal/sweep[64]
+  let trim_range_low_pct = 100*(sweep[0]/sweep[64] - 1)
+  let trim_range_high_pct = 100*(sweep[127]/sweep[64] - 1)
+  let trim_mid_mv = 1000*sweep[64]
+  echo "trim_mid_mv = $&trim_mid_mv"
+  echo "trim_step_nominal_mv = $&trim_step_nominal_mv"
+  echo "trim_step_nominal_pct = $&trim_step_nominal_pct"
+  echo "trim_step_max_ratio = $&trim_step_max_ratio"
+  echo "trim_step_min_ratio = $&trim_step_min_ratio"
+  echo "trim_range_low_pct = $&trim_range_low_pct"
+  echo "trim_range_high_pct = $&trim_range_high_pct"
+end
+.endc
+
+.end
