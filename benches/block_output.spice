@@ -10,7 +10,7 @@ vsleep sleep 0 0
 vhold vref_hold 0 0
 
 * trim lines at the mid code, from the macro's own decoder
-xtrim vdda 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6
+xtrim vdda 0 sleep trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + b0 b1 b2 b3 b0n b1n b2n b3n t1 t2 t3 t4 t5 t6 t7 t1n t2n t3n t4n t5n t6n t7n ref_trim
 
 x1 vdda 0 sleep vref_hold np vpc nb vref

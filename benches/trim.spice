@@ -201,7 +201,9 @@ if dead = 0
     echo "trim_mid_error_pct = $&mid_error_pct"
     echo "trim_code = $&trim_code"
     echo "trim_searched = $&searched"
+    let trim_error_27c_signed_pct = 100*trim_error_27/target
     echo "trim_error_27_pct = $&trim_error_27_pct"
+    echo "trim_error_27c_signed_pct = $&trim_error_27c_signed_pct"
     echo "trim_out_of_codes = $&out_of_codes"
   end
 end
@@ -211,12 +213,18 @@ dc temp 0 70 5
 meas dc trim_max max v(vref)
 meas dc trim_min min v(vref)
 meas dc trim_mean avg v(vref)
+meas dc trim_cold find v(vref) at=0
+meas dc trim_hot find v(vref) at=70
 let trim_error_pct = 100*abs(trim_max - target)/target
 if abs(trim_min - target) > abs(trim_max - target)
   let trim_error_pct = 100*abs(trim_min - target)/target
 end
 let trim_tc_ppm = 1e6*(trim_max - trim_min)/(trim_mean*70)
+let trim_error_0c_pct = 100*(trim_cold - target)/target
+let trim_error_70c_pct = 100*(trim_hot - target)/target
 if trim_min > 0.05
+  echo "trim_error_0c_pct = $&trim_error_0c_pct"
+  echo "trim_error_70c_pct = $&trim_error_70c_pct"
   echo "trim_error_pct = $&trim_error_pct"
   echo "trim_tc_ppm = $&trim_tc_ppm"
 end

@@ -4,7 +4,7 @@
 xpower   VDD  VSS EN VDDA SLEEP HOLD_N HOLD ref_power
 xcurrent VDDA VSS SLEEP HOLD_N NP VPC NG NB ref_current
 xstartup VDDA VSS HOLD NP NG NB VREF_HOLD ref_startup
-xtrim    VDDA VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
+xtrim    VDDA VSS SLEEP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 +        B0 B1 B2 B3 B0N B1N B2N B3N T1 T2 T3 T4 T5 T6 T7 T1N T2N T3N T4N T5N T6N T7N ref_trim
 xoutput  VDDA VSS SLEEP VREF_HOLD NP VPC NB VREF
 +        B0 B1 B2 B3 B0N B1N B2N B3N T1 T2 T3 T4 T5 T6 T7 T1N T2N T3N T4N T5N T6N T7N ref_output
@@ -13,7 +13,7 @@ xoutput  VDDA VSS SLEEP VREF_HOLD NP VPC NB VREF
 CWEN        EN        VSS 2.5f
 CWVREF      VREF      VSS 2.5f
 CWVDDA      VDDA      VSS 4.5f
-CWSLEEP     SLEEP     VSS 3.5f
+CWSLEEP     SLEEP     VSS 4f
 CWHOLD_N    HOLD_N    VSS 3f
 CWHOLD      HOLD      VSS 3f
 CWNP        NP        VSS 3.5f

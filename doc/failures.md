@@ -85,3 +85,31 @@ Fix: MFK sits in a VSS pocket of its own, and the three pfet cascodes (XPBC, XPC
 The model predicted 0.83% sigma over mean at typical, while 200 samples of the mismatch bench (seeds 1 to 200) gave 1.105% on the core as drawn then, whose 95% band is 1.007 to 1.226%. The model took VREF's sensitivity to each group's threshold from Oguey's square law, but MB works in moderate inversion, so I0 reacts 1.5 to 4 times harder to the pfet mirror, the K pair and MR and MB than that law gives. The prediction also used Pelgrom's area term alone, while the kit scales the draw of nfet_01v8 by size factors of W and L (1.14 for the MS and MD units, 1.45 for MR).
 
 Fix: the model takes the sensitivities from `.sens` on copies of the drawn blocks and each unit's sigma from the kit's own delvto expression. On the circuit as signed off it predicts 1.068, 1.034 and 1.079% at typical, slow_cold and fast_hot, against 1.064, 1.022 and 1.077% from 200 samples of the mismatch bench, inside the 95% band at every corner (`make mismatch200`).
+
+## A trim step near zero TC was out of reach
+
+The errors between dies are threshold offsets, which move VREF with no change of its drift, so the trim should move VREF by steps with almost no TC. Three ways were simulated on ref_output alone, fed by the block bench's bias, in exploration decks run outside the project and not kept. Step TCs below are the step's own change over 0 to 70 C against its size at 27 C.
+
+1. The pairing of a PTAT part, an lvt unit added to MF, with a CTAT part, an lvt unit beside MS. One lvt unit of W = 0.42 um, L = 20 um added to MF moved VREF by +1.07 mV at 27 C with a step TC of +2970 ppm/C (tt). The same unit beside MS moved it by -18.3 mV (-2510 ppm/C), and a stack of ten of them in series by -2.44 mV (-3320 ppm/C). A step of 0.6 mV with zero TC needs about half of it from the CTAT part, a stack of about 90 such units a step. The CTAT part's strength also goes as e^(VREF / n Vt), so a coarse CTAT cell that is right at the mid code is about three times too strong or too weak at the ends of the range, far beyond 1.5 times the nominal step.
+2. An offset through the bodies. Switching every MF pocket from VREF to VSS moved VREF by -22.6 mV with a step TC of +154 ppm/C, every MS pocket from VSS to VREF by -24.0 mV (-441 ppm/C), and MD's and MS's together by -26.5 mV (-114 ppm/C), at each of tt, ss and ff. These are threshold-like, but the pockets have only VREF and VSS to go to. A trim of 127 codes built from them alone covered -15.1 to +22.0% (34 mV), against the -27 to +27% that the skew cases need.
+3. Forward-biased narrow sink units. An nfet_01v8 of W = 0.5 um, L = 20 um beside MS in a pocket on VREF gave a step TC of -228, -425 and -92 ppm/C at tt, ss and ff. In a bank, though, the units themselves make up most of the sink at the low codes, so the contrast with MS fades, and the trimmed skew dies came out at 289 and 499 ppm/C at tt.
+
+Result: the trim as built uses steps of one kind on each side of the loop (lvt units beside MF, svt units beside MS), which are PTAT. On the trim bench the dies of the skew cases, trimmed by about 20%, come out at 440 to 670 ppm/C and 1.8 to 3.0% over 0 to 70 C at typical, against the project's 250 ppm/C and 1%. Dies without skew stay within 67 ppm/C and 0.45%. Both rows stay open in `signoff/pending` with these figures.
+
+## Seven bits at 0.35% cannot cover the skew cases
+
+The trim bench trims the dies of both skew cases at every corner, with 30 mismatch samples each, so its range must cover their worst sum: about 24% from the skews, 2% from the corners at 27 C and 1 to 2% from mismatch, about 27% each way. With 127 steps that is a nominal step of 0.43% at least. A trim sized to the plan's -22 to +22% in steps of 0.353% (exploration deck, as above) left the skew dies of slow and fast process 3 to 5% short of the target, out of codes.
+
+Fix: the range is -27.3 to +28.6% at typical, in nominal steps of 0.44%, and no sample is out of codes. The step row of 0.35% stays open in `signoff/pending`, since a smaller step would put dice out of codes. Half a step is then 0.22%, so the 0.25% row at 27 C is met with little to spare.
+
+## The code sweep's steps were off by a fifth of a step
+
+The first sweep gave a largest step of 1.59 times the nominal at code 126 and smaller outliers at codes 17, 41 and 91, where the neighbouring steps were smooth. ngspice's default tolerance of 0.1% on a node voltage is 0.14 mV on VREF, about a fifth of a step, and each operating point stopped at a slightly different place within it.
+
+Fix: both trim benches set reltol to 1e-6 and vntol to 1 nV. The sweep then falls smoothly from 1.16 times the nominal at code 1 to 0.89 at the middle and rises to 1.34 at code 127.
+
+## The sleep transient crawled with the first TRIM decoder
+
+The first ref_trim ran on VDDA with no clamps. When EN fell, VDDA collapsed under the decoder while TRIM6 stayed high, and every line whose input was low was left floating between two devices that were both off. The current bench, which sleeps the macro at 1 ms, then spent more than five minutes on the first 20 us of sleep, against 27 s for the whole awake part, and a copy of its deck with the decoder on VDD ran in 27 s.
+
+Fix: SLEEP clamps each of the 22 lines to VSS through an nfet, as every other internal node of the macro is held while asleep. The current bench now runs in about 90 s at typical, and the sleep current stays at 0.009 nA at 70 C.
