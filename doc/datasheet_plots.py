@@ -14,6 +14,9 @@ SIZE = (5.0, 3.0)
 DPI = 100
 STEP_START = 600e-6
 VREF_V = re.compile(r"^vref_v\s*=\s*(\S+)", re.M)
+SWEEP = re.compile(r"^sweep code (\S+) vref (\S+)", re.M)
+TRIM_FIGURE = r"^{}\s*=\s*(\S+)"
+SKEW = re.compile(r"_skew_(-?[\d.]+)_")
 
 
 def columns(path, count):
@@ -106,10 +109,40 @@ def mismatch(spec, out):
     save(fig, axes, out, "mismatch.png")
 
 
+def trim_sweep(spec, out):
+    fig, axes = figure("TRIM code", "VREF (mV)")
+    for corner in CORNERS:
+        log = spec / "trim_sweep" / f"{corner}_sample_1" / "run.log"
+        if not log.is_file():
+            raise SystemExit(f"datasheet_plots: {log} is missing; run signoff run first")
+        points = [(float(code), 1e3 * float(vref)) for code, vref in SWEEP.findall(log.read_text())]
+        if len(points) != 128:
+            raise SystemExit(f"datasheet_plots: {log} holds {len(points)} codes, not 128")
+        axes.plot([code for code, _ in points], [vref for _, vref in points], label=f"{corner}, sample 1")
+    save(fig, axes, out, "trim_sweep.png")
+
+
+def trim_errors(spec, out):
+    fig, axes = figure("Trimmed error at 0 C (%)", "Trimmed error at 70 C (%)")
+    for corner in CORNERS:
+        for log in sorted((spec / "trim").glob(f"{corner}_skew_*_sample_*/run.log")):
+            text = log.read_text()
+            skew = SKEW.search(str(log.parent.name) + "_")
+            values = [re.search(TRIM_FIGURE.format(name), text, re.M)
+                      for name in ("trim_error_0c_pct", "trim_error_70c_pct")]
+            if not skew or not all(values):
+                raise SystemExit(f"datasheet_plots: {log} lacks its skew or trimmed errors")
+            axes.scatter(float(values[0][1]), float(values[1][1]), s=6,
+                         color={-13: "tab:blue", 0: "tab:green", 13: "tab:red"}[round(float(skew[1]))])
+    for skew, colour in (("-13", "tab:blue"), ("0", "tab:green"), ("+13", "tab:red")):
+        axes.scatter([], [], s=6, color=colour, label=f"skew {skew} mV")
+    save(fig, axes, out, "trim_errors.png")
+
+
 def main(argv):
     spec = Path(argv[0] if argv else "build/signoff/hopnap/spec")
     out = Path(argv[1] if len(argv) > 1 else "doc")
-    plots = (temperature, supply, psrr, wake, supply_step, mismatch)
+    plots = (temperature, supply, psrr, wake, supply_step, mismatch, trim_sweep, trim_errors)
     for plot in plots:
         plot(spec, out)
     print(f"datasheet_plots: wrote {len(plots)} plots to {out}")
