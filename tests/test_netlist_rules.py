@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "netlist_rules.py"
 FIXTURE = ROOT / "tests" / "cases" / "netlist_rules" / "tiny.spice"
-PROJECT = ["hopnap", "ref_power", "ref_current", "ref_startup", "ref_output"]
+PROJECT = ["hopnap", "ref_power", "ref_current", "ref_startup", "ref_trim", "ref_output"]
 DRAWN = "ref_current,ref_output"
 
 sys.path.insert(0, str(TOOL.parent))
