@@ -10,6 +10,11 @@ The mismatch spread follows the kit's own threshold form, weighted by VREF's sen
 to each device, which .sens finds in copies of the drawn blocks. The same sensitivities
 predict VREF at the die-to-die threshold skews of the two nfet flavours, and the output
 noise is a .noise estimate of the macro.
+
+The macro runs at the mid trim code, 64, so MF and MS count their fixed units and the trim
+segments that are switched on there. VREF against the code follows from the strength of
+each segment, simulated in copies at the run's corner, and its steps are compared with
+ref_output itself, driven at a few codes through the macro's decoder.
 """
 
 import math
@@ -35,9 +40,19 @@ NOISE_BANDS = (("0p1_10hz", 0.1, 10.0), ("10hz_100khz", 10.0, 1e5))
 
 # die-to-die skews (dsvt, dlvt) in mV, three sigma of the flavours' difference
 SKEWS = (("up", 13.0, -13.0), ("down", -13.0, 13.0))
+TRIM_SKEWS = (("zero", 0.0, 0.0),) + SKEWS
 FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
 SKEW_PARAMETERS = {flavour: f"sw_vth0_{KIT}{flavour}_mc" for flavour in FLAVOURS[:2]}
 LOOP_NODES = ("ng", "nb", "np", "vpc")
+
+# trim code and the lines of ref_trim
+TRIM_BITS = 7
+MID_CODE = 64
+TOP_CODE = 2 ** TRIM_BITS - 1
+TRIM_CODES = (1, 16, 48, 64, 65, 80, 112, 127)
+BINARY_LINES = ("B0", "B1", "B2", "B3")
+THERMOMETER_LINES = ("T1", "T2", "T3", "T4", "T5", "T6", "T7")
+TRIM_LINES = BINARY_LINES + THERMOMETER_LINES
 
 # fit limits
 FORMULA_TOLERANCE_PCT = 2.0
@@ -45,6 +60,7 @@ DEVICE_TOLERANCE = 2e-3
 LIVE_TOLERANCE = 0.02
 
 Device = namedtuple("Device", "name drain gate source body model params")
+Segment = namedtuple("Segment", "line switch units")
 
 
 class ModelError(Exception):
@@ -155,23 +171,108 @@ def current_groups(devices):
     }
 
 
-def output_groups(devices):
-    mf = pick(devices, "MF", lambda d: d.model == "nfet_01v8_lvt" and "VREF" in ends(d)
-              and d.gate != "VREF" and ends(d) != {"VREF"})
+def trim_lines(code):
+    """The lines of ref_trim that are high at a code, complements included.
+
+    TRIM[3:0] drive B0 to B3 as they are, and TRIM[6:4] the thermometer, where Tk is high
+    while TRIM[6:4] >= k.
+    """
+    if not 0 <= code <= TOP_CODE:
+        raise ModelError(f"no trim code {code}")
+    high = {line for bit, line in enumerate(BINARY_LINES) if code >> bit & 1}
+    high |= {line for cell, line in enumerate(THERMOMETER_LINES, 1) if code >> len(BINARY_LINES) >= cell}
+    return high | {f"{line}N" for line in TRIM_LINES if line not in high}
+
+
+def weight(line):
+    """Units of the segment on a line or on its complement: 2 ** k on Bk, 16 on every Tk."""
+    base = line[:2]
+    return 2 ** (BINARY_LINES.index(base) if base in BINARY_LINES else len(BINARY_LINES))
+
+
+class Bank:
+    """The fixed units of one side of the threshold pair and the trim segments beside them.
+
+    Each segment is a group of units on a node of its own, switched to the fixed units'
+    net by one nfet whose gate is a line of ref_trim.
+    """
+
+    def __init__(self, name, fixed, segments, lines):
+        found = sorted(segment.line for segment in segments)
+        if found != sorted(lines):
+            raise ModelError(f"{name} bank: segments on {', '.join(found) or 'no line'}, "
+                             f"not one on each of {', '.join(lines)}")
+        for segment in segments:
+            if len(segment.units) != weight(segment.line):
+                raise ModelError(f"{name} bank: {len(segment.units)} units on {segment.line}, "
+                                 f"not {weight(segment.line)}")
+        self.name, self.fixed = name, fixed
+        self.segments = sorted(segments, key=lambda segment: lines.index(segment.line))
+
+    def on(self, code):
+        high = trim_lines(code)
+        return [segment for segment in self.segments if segment.line in high]
+
+    def units(self, code):
+        return self.fixed + [unit for segment in self.on(code) for unit in segment.units]
+
+    def switches(self, code):
+        return [segment.switch for segment in self.on(code)]
+
+
+def segments(devices, model, gate, outer, lines):
+    """Trim segments: units of one model on gate, from VREF to a node that one switch on a
+    line joins to net outer."""
+    nodes = {}
+    for d in devices:
+        if d.model == model and d.gate == gate and "VREF" in ends(d) and len(ends(d)) == 2:
+            node = (ends(d) - {"VREF"}).pop()
+            if node != outer:
+                nodes.setdefault(node, []).append(d)
+    found = []
+    for node, units in nodes.items():
+        switch = [d for d in devices if d.model == "nfet_01v8" and ends(d) == {node, outer}]
+        if len(switch) != 1 or switch[0].gate not in lines:
+            raise ModelError(f"trim units on {node} have no single switch to {outer} on a trim line")
+        found.append(Segment(switch[0].gate, switch[0], units))
+    return found
+
+
+def output_groups(devices, code=MID_CODE):
+    """The output branch's groups with the trim at a code, and the two trim banks.
+
+    MF and MS count their fixed units and the units of the segments that are switched on,
+    since a segment behind an open switch carries no current.
+    """
+    mfk = pick(devices, "MFK", lambda d: d.model == "nfet_01v8_lvt" and d.gate == "NB")
+    cascoded = {n for d in mfk for n in ends(d)} - {"VDDA"}
+    if len(cascoded) != 1:
+        raise ModelError("MFK's units do not share one net under VDDA")
+    nf = cascoded.pop()
+    mf = pick(devices, "MF", lambda d: d.model == "nfet_01v8_lvt" and ends(d) == {nf, "VREF"}
+              and d.gate not in ends(d))
     gates = {d.gate for d in mf}
     if len(gates) != 1:
         raise ModelError("MF's units do not share one gate")
     vg = gates.pop()
     nfet = [d for d in devices if d.model == "nfet_01v8" and d.gate == vg]
     pfet = [d for d in devices if d.model == "pfet_01v8"]
-    return {
-        "MF": mf,
-        "MFK": pick(devices, "MFK", lambda d: d.model == "nfet_01v8_lvt" and d.gate == "NB"),
-        "MS": pick(nfet, "MS", lambda d: ends(d) == {"VREF", "VSS"}),
+    complements = [f"{line}N" for line in TRIM_LINES]
+    banks = {
+        "MF": Bank("follower", mf, segments(devices, "nfet_01v8_lvt", vg, nf, TRIM_LINES), TRIM_LINES),
+        "MS": Bank("sink", pick(nfet, "MS", lambda d: ends(d) == {"VREF", "VSS"}),
+                   segments(devices, "nfet_01v8", vg, "VSS", complements), complements),
+    }
+    groups = {
+        "MF": banks["MF"].units(code),
+        "MFK": mfk,
+        "MS": banks["MS"].units(code),
         "MD": pick(nfet, "MD", lambda d: ends(d) == {vg, "VSS"}),
+        "SW": banks["MF"].switches(code) + banks["MS"].switches(code),
         "PO": pick(pfet, "PO", lambda d: d.gate == "NP"),
         "POC": pick(pfet, "POC", lambda d: d.gate == "VPC"),
     }
+    return groups, banks
 
 
 # decks
@@ -228,6 +329,80 @@ def block_copy(devices, prefix, rails, shifts):
     return "\n".join(copies([d], f"{prefix}{i}_", net(d.drain), net(d.gate), net(d.source),
                             net(d.body), shifts)
                      for i, d in enumerate(devices) if not dummy(d))
+
+
+def side_copies(fixed, segments, prefix, nets, bodies, shifts=None, switch_at_top=True):
+    """One side of the threshold pair between nets (top, gate, bottom): the fixed units and
+    the trim segments given, each segment's switch closed from VDDA."""
+    top, gate, bottom = nets
+    lines = [copies(fixed, prefix, top, gate, bottom, body_net(fixed, bodies), shifts)] if fixed else []
+    for segment in segments:
+        node = f"{prefix}{segment.line.lower()}"
+        switch_body, unit_body = body_net([segment.switch], bodies), body_net(segment.units, bodies)
+        if switch_at_top:
+            lines.append(copies([segment.switch], f"{node}s", top, "vdda", node, switch_body, shifts))
+            lines.append(copies(segment.units, f"{node}u", node, gate, bottom, unit_body, shifts))
+        else:
+            lines.append(copies(segment.units, f"{node}u", top, gate, node, unit_body, shifts))
+            lines.append(copies([segment.switch], f"{node}s", node, "vdda", bottom, switch_body, shifts))
+    return "\n".join(lines)
+
+
+def output_branch(groups, banks, code, bodies, shifts=None):
+    """ref_output's branch at a trim code, from MD on VG to MFK on NB, with NB from a copy
+    of MB's stack. Bench currents imd and imb feed MD and the stack."""
+    return f"""imd vdda vg 0
+{copies(groups["MD"], "md", "vg", "vg", "0", body_net(groups["MD"], bodies), shifts)}
+{side_copies(banks["MS"].fixed, banks["MS"].on(code), "ms", ("ms", "vg", "0"), bodies, shifts,
+             switch_at_top=False)}
+vms vref ms 0
+{side_copies(banks["MF"].fixed, banks["MF"].on(code), "mf", ("nf", "vg", "vref"), bodies, shifts)}
+{copies(groups["MFK"], "mfk", "vdda", "nb", "nf", body_net(groups["MFK"], bodies), shifts)}
+imb vdda nb 0
+{stack(groups["MB"], "mb", "nb", "nb", "0", "0")}"""
+
+
+def skew_runs(case, dsvt, dlvt):
+    """Control lines that move the die to a skew case, none for case 0 at zero skew.
+
+    reset reloads the circuit with the new kit parameters, and with them its own sources
+    and temperature, so whatever follows sets those again.
+    """
+    if not case:
+        return []
+    return [f"alterparam {SKEW_PARAMETERS['nfet_01v8']}={1e-3 * dsvt:g}",
+            f"alterparam {SKEW_PARAMETERS['nfet_01v8_lvt']}={1e-3 * dlvt:g}", "reset"]
+
+
+def skew_parameters():
+    return "\n".join(f".param {name}=0" for name in SKEW_PARAMETERS.values())
+
+
+def trim_sources(code, high):
+    """TRIM[6:0] at a code, each bit through the 1 kOhm of the chip's register output."""
+    lines = []
+    for bit in range(TRIM_BITS):
+        lines += [f"vtrim{bit} ntrim{bit} 0 {high if code >> bit & 1 else 0}",
+                  f"rtrim{bit} ntrim{bit} trim{bit} 1k"]
+    return "\n".join(lines)
+
+
+def trim_alters(code, high):
+    return [f"alter vtrim{bit} {high if code >> bit & 1 else 0}" for bit in range(TRIM_BITS)]
+
+
+def schematics(text, cells):
+    """.include lines for the schematics of the cells that the netlist lacks."""
+    return "\n".join(f".include {ROOT}/spice/{cell}.spice" for cell in cells
+                     if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I))
+
+
+def ports(text, cell):
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        tokens = line.split()
+        if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1] == cell:
+            return tokens[2:]
+    raise ModelError(f"no subcircuit {cell} in the netlist")
 
 
 def control(lines):
@@ -289,8 +464,8 @@ bvref vref 0 v={per_ampere:.6e}*i(vsense)+{per_volt:.6e}*v(cnb)
     return circuit + control(runs + shifts.echoes())
 
 
-def device_deck(preamble, groups, supply, centres, corner_point, shifts):
-    """A copy of the output branch, fed a bench current into MD.
+def device_deck(preamble, groups, banks, supply, centres, corner_point, shifts):
+    """A copy of the output branch at the mid code, fed a bench current into MD.
 
     MD's copy sets VG, and MS and MF sit as in ref_output, under MFK with NB from a copy of
     MB's stack, so that each works at its own drain voltage. .sens at the run's corner gives
@@ -306,51 +481,131 @@ def device_deck(preamble, groups, supply, centres, corner_point, shifts):
     temp, current = corner_point
     runs += [f"option temp={temp}", f"alter imd {current:.6e}", f"alter imb {current:.6e}", "op",
              "sens v(vref)", 'echo "output_current: $&imd"']
-    first = f"{min(centres.values()):.6e}"
+    bodies = {"VSS": "0", "VREF": "vref"}
     circuit = f"""{preamble}
 vdda vdda 0 {supply}
-
-imd vdda vg {first}
-{copies(groups["MD"], "md", "vg", "vg", "0", "0", shifts)}
-{copies(groups["MS"], "ms", "ms", "vg", "0", "0", shifts)}
-vms vref ms 0
-{copies(groups["MF"], "mf", "nf", "vg", "vref", "vref", shifts)}
-{copies(groups["MFK"], "mfk", "vdda", "nb", "nf", body_net(groups["MFK"], {"VSS": "0", "VREF": "vref"}), shifts)}
-imb vdda nb {first}
-{stack(groups["MB"], "mb", "nb", "nb", "0", "0")}
+{output_branch(groups, banks, MID_CODE, bodies, shifts)}
 """
     return circuit + control(runs + shifts.echoes())
 
 
-def macro_deck(preamble, points, corner):
-    """The whole macro at the model's points, .noise at the run's corner, then the skews there."""
+def strength_probes(banks):
+    """(side, line) of each probe of the strength deck, the fixed part first, line None."""
+    return [(side, line) for side in ("MF", "MS")
+            for line in [None] + [segment.line for segment in banks[side].segments]]
+
+
+def strength_deck(preamble, groups, banks, supply, corner_point):
+    """The current of every part of both sides at the mid code's operating point, at zero
+    skew and at the skews.
+
+    Each part is a copy outside the branch, on VCVS copies of VG, NF and VREF, so the probes
+    load nothing and see the branch's own bias. The fixed part and every segment, open or
+    closed in the branch, have a probe of their own, with the segment's switch closed.
+    """
+    temp, current = corner_point
+    bodies = {"VSS": "0", "VREF": "pvref"}
+    probes, runs = [], []
+    for index, (side, line) in enumerate(strength_probes(banks)):
+        bank = banks[side]
+        fixed = bank.fixed if line is None else []
+        segment = [s for s in bank.segments if s.line == line]
+        if side == "MF":
+            probes += [f"vp{index} pnf p{index} 0",
+                       side_copies(fixed, segment, f"p{index}_", (f"p{index}", "pvg", "pvref"), bodies)]
+        else:
+            probes += [f"vp{index} pvref p{index} 0",
+                       side_copies(fixed, segment, f"p{index}_", (f"p{index}", "pvg", "0"), bodies,
+                                   switch_at_top=False)]
+    for case, (_, dsvt, dlvt) in enumerate(TRIM_SKEWS):
+        runs += skew_runs(case, dsvt, dlvt)
+        runs += [f"option temp={temp}", f"alter imd {current:.6e}", f"alter imb {current:.6e}", "op"]
+        runs += [f'echo "strength: {case} {index} $&i(vp{index})"'
+                 for index in range(len(strength_probes(banks)))]
+    circuit = f"""{preamble}
+{skew_parameters()}
+vdda vdda 0 {supply}
+{output_branch(groups, banks, MID_CODE, {"VSS": "0", "VREF": "vref"})}
+
+* probes
+epg pvg 0 vg 0 1
+epf pnf 0 nf 0 1
+epr pvref 0 vref 0 1
+""" + "\n".join(probes) + "\n"
+    return circuit + control(runs)
+
+
+# echo prints six digits, about 1 uV of VREF and so 0.2% of a step, so VREF goes out as
+# whole millivolts and the nanovolts above them
+FINE_VREF = ("let vref_mv = floor(1e3 * v(vref))", "let vref_nv = 1e6 * (1e3 * v(vref) - vref_mv)")
+
+
+def trim_deck(preamble, text, groups, supply, temp, i0, bias, codes):
+    """ref_output itself at a list of codes, through the macro's own decoder, at zero skew
+    and at the skews.
+
+    As in the block bench, copies of ref_current's NP diode and MB's stack carry I0, here the
+    run's own, and VPC is held where the current deck found it.
+    """
+    high = f"{supply:g}"
+    runs = []
+    for case, (_, dsvt, dlvt) in enumerate(TRIM_SKEWS):
+        runs += skew_runs(case, dsvt, dlvt) + [f"option temp={temp}"]
+        for code in codes:
+            runs += trim_alters(code, high) + ["op", *FINE_VREF]
+            runs.append(f'echo "trim: {case} {code} $&vref_mv $&vref_nv"')
+    rails = {"VDDA": "vdda", "VSS": "0", "SLEEP": "0", "VREF_HOLD": "0"}
+    decoder = schematics(text, ["ref_trim"])
+    trim_text = (ROOT / "spice" / "ref_trim.spice").read_text() if decoder else text
+    nodes = {cell: " ".join(rails.get(port, port.lower()) for port in ports(source, cell))
+             for cell, source in (("ref_trim", trim_text), ("ref_output", text))}
+    vpc = bias[LOOP_NODES.index("vpc")]
+    circuit = f"""{preamble}
+{decoder}
+{skew_parameters()}
+vdda vdda 0 {supply}
+{trim_sources(MID_CODE, high)}
+xtrim {nodes["ref_trim"]} ref_trim
+x1 {nodes["ref_output"]} ref_output
+
+* bias at the run's I0
+{copies(groups["PD"], "pd", "np", "np", "vdda", "vdda")}
+inp np 0 {i0:.6e}
+vcascode vpc 0 {vpc:.6g}
+{stack(groups["MB"], "mb", "nb", "nb", "0", "0")}
+inb vdda nb {i0:.6e}
+"""
+    return circuit + control(runs)
+
+
+def macro_deck(preamble, text, points, corner):
+    """The whole macro at the mid code at the model's points, .noise at the run's corner,
+    then the skews there."""
     runs = []
     for supply, temp in points:
-        runs += [f"alter vsup {supply}", f"alter ven {supply}", f"option temp={temp}", "op",
-                 f'echo "macro: {supply} {temp} $&v(vref)"']
+        runs += [f"alter vsup {supply}", f"alter ven {supply}", *trim_alters(MID_CODE, supply),
+                 f"option temp={temp}", "op", f'echo "macro: {supply} {temp} $&v(vref)"']
     supply, temp = corner
-    at_corner = [f"alter vsup {supply}", f"alter ven {supply}", f"option temp={temp}"]
+    at_corner = [f"alter vsup {supply}", f"alter ven {supply}", *trim_alters(MID_CODE, supply),
+                 f"option temp={temp}"]
     runs += at_corner
     for index, (_, low, high) in enumerate(NOISE_BANDS):
         runs += [f"noise v(vref) vsup dec 20 {low} {high}", f'echo "noise: {index} $&onoise_total"']
-
-    # reset reloads the circuit with the new kit parameters, which also restores its own
-    # supply and temperature, so both are set again
-    for index, (_, dsvt, dlvt) in enumerate(SKEWS):
-        runs += [f"alterparam {SKEW_PARAMETERS['nfet_01v8']}={1e-3 * dsvt:g}",
-                 f"alterparam {SKEW_PARAMETERS['nfet_01v8_lvt']}={1e-3 * dlvt:g}", "reset"]
-        runs += at_corner + ["op", f'echo "skew: {index} $&v(vref)"']
+    for case, (_, dsvt, dlvt) in enumerate(SKEWS, 1):
+        runs += skew_runs(case, dsvt, dlvt) + at_corner
+        runs += ["op", f'echo "skew: {case - 1} $&v(vref)"']
+    top = (ROOT / "spice" / "hopnap.spice").read_text()
+    pins = " ".join("0" if port == "VSS" else port.lower() for port in ports(top, "hopnap"))
     return f"""{preamble}
-.include {ROOT}/spice/ref_power.spice
-.include {ROOT}/spice/ref_startup.spice
-.include {ROOT}/spice/hopnap.spice
-""" + "\n".join(f".param {name}=0" for name in SKEW_PARAMETERS.values()) + f"""
+{schematics(text, ["ref_power", "ref_startup", "ref_trim", "hopnap"])}
+{skew_parameters()}
 
 vsup vsup 0 dc {points[0][0]} ac 1
 rsup vsup vdd 10
 ven en_src 0 {points[0][0]}
 ren en_src en 1k
-x1 vdd 0 en vref hopnap
+{trim_sources(MID_CODE, points[0][0])}
+x1 {pins} hopnap
 xcl vref 0 {KIT}cap_mim_m3_1 w=50 l=50
 
 * live operating point
@@ -506,9 +761,9 @@ class LoopCurrent:
 class OutputBranch:
     """VREF = VGS(MS) - VGS(MF), both at the current I = rho I0 that MS copies from MD.
 
-    rho falls short of 1 because MS works at VDS = VREF, a few Vt, against MD's VDS = VG.
-    Weak inversion's (1 - exp(-VDS / Vt)) and drain-induced barrier lowering both take
-    their share. rho is linear in temperature.
+    The sizes of MS at the mid code and of MD set rho, and MS's VDS = VREF, a few Vt against
+    MD's VDS = VG, takes its share through weak inversion's (1 - exp(-VDS / Vt)) and
+    drain-induced barrier lowering. rho is linear in temperature.
     """
 
     def __init__(self, slow, fast, temps, ratios):
@@ -521,6 +776,28 @@ class OutputBranch:
     def vref(self, i0, temp):
         current = i0 * self.copy_ratio(temp)
         return float(self.slow.vgs(current, temp) - self.fast.vgs(current, temp))
+
+
+def strength(shares, lines):
+    """A side's strength in units of its fixed part, with the segments on the high lines."""
+    return 1 + sum(share for line, share in shares.items() if line in lines)
+
+
+def trim_shift(follower, sink, n_vt, code):
+    """VREF(code) - VREF(64), in V.
+
+    VREF(c) = VREF(64) + n Vt ln(SF(c) / SF(64)) - n Vt ln(SS(c) / SS(64))
+
+    SF and SS are the strengths of MF's and MS's sides in units of their fixed parts, and
+    n Vt is MF's weak-inversion slope in both terms. MD alone sets VG, so the sink bank acts
+    through the current that MS passes to MF, never through VGS of MS. MF's moderate
+    inversion (a slope about 2% steeper at typical) and MS's drain at the low codes are
+    left out, and their errors partly cancel.
+    """
+    high, mid = trim_lines(code), trim_lines(MID_CODE)
+    follower_term = n_vt * math.log(strength(follower, high) / strength(follower, mid))
+    sink_term = n_vt * math.log(strength(sink, high) / strength(sink, mid))
+    return follower_term - sink_term
 
 
 def worst_difference(predicted, simulated):
@@ -656,6 +933,15 @@ def skew_shift(weights, forms, dsvt, dlvt):
                 for d, weight in weights)
 
 
+def indexed(rows, keys, tag):
+    """Rows of (index, ..., value) as a dict on their indices, which must be exactly keys."""
+    table = {tuple(int(index) for index in row[:-1]): row[-1] for row in rows}
+    if len(table) != len(rows) or set(table) != set(keys) or any(
+            index != int(index) for row in rows for index in row[:-1]):
+        raise ModelError(f"{tag}: the points are not the ones asked for")
+    return table
+
+
 def sensitivities(log, tag, shifts):
     """dOUT / dVgate of each shifted device, as .sens printed them."""
     rows = read_points(log, tag, len(shifts.devices), 2)
@@ -670,8 +956,8 @@ def run(env, out=print):
     header, netlist, workdir = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
     corner = (float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
     text = Path(netlist).read_text()
-    groups = {**current_groups(read_subckt(text, "ref_current")),
-              **output_groups(read_subckt(text, "ref_output"))}
+    output, banks = output_groups(read_subckt(text, "ref_output"))
+    groups = {**current_groups(read_subckt(text, "ref_current")), **output}
     preamble = f".include {header}\n.include {netlist}"
     grid = [(s, t) for s in SUPPLIES for t in TEMPERATURES]
     figures = {}
@@ -701,7 +987,7 @@ def run(env, out=print):
     # threshold pair in place
     centres = {t: float(np.mean([i for _, tt, i in on_grid if tt == t])) for t in TEMPERATURES}
     output_shifts = Shifts("output")
-    deck = device_deck(preamble, groups, corner[0], centres, (corner[1], i0_corner), output_shifts)
+    deck = device_deck(preamble, groups, banks, corner[0], centres, (corner[1], i0_corner), output_shifts)
     log = simulate("devices", deck, workdir)
     rows = read_points(log, "device", len(TEMPERATURES) * len(CURRENT_STEPS), 5)
     temps, fed, copied, vg, vref_bench = (np.array(c) for c in zip(*rows))
@@ -740,7 +1026,7 @@ def run(env, out=print):
 
     # model against the macro
     predicted = [branch.vref(loop.current(s, t), t) for s, t in grid]
-    log = simulate("macro", macro_deck(preamble, grid, corner), workdir)
+    log = simulate("macro", macro_deck(preamble, text, grid, corner), workdir)
     rows = read_points(log, "macro", len(grid), 3)
     noise = {int(index): value for index, value in read_points(log, "noise", len(NOISE_BANDS), 2)}
     skews = {int(index): value for index, value in read_points(log, "skew", len(SKEWS), 2)}
@@ -763,15 +1049,60 @@ def run(env, out=print):
     figures["mismatch_sigma_over_mean_pct"] = 100 * sigma / vref
 
     # die-to-die skews at the run's corner
-    predicted = [vref + skew_shift(weights, forms, 1e-3 * dsvt, 1e-3 * dlvt)
-                 for _, dsvt, dlvt in SKEWS]
+    skewed = [vref + skew_shift(weights, forms, 1e-3 * dsvt, 1e-3 * dlvt) for _, dsvt, dlvt in SKEWS]
     simulated = [skews[index] for index in range(len(SKEWS))]
-    for (name, dsvt, dlvt), p, v in zip(SKEWS, predicted, simulated):
+    for (name, dsvt, dlvt), p, v in zip(SKEWS, skewed, simulated):
         out(f"VREF at dsvt {dsvt:+g} mV and dlvt {dlvt:+g} mV: model {1e3 * p:.3f} mV, "
             f"macro {1e3 * v:.3f} mV")
         figures[f"vref_skew_{name}_model_mv"] = 1e3 * p
         figures[f"vref_skew_{name}_macro_mv"] = 1e3 * v
-    figures["vref_skew_error_mv"] = 1e3 * worst_difference(predicted, simulated)[0]
+    figures["vref_skew_error_mv"] = 1e3 * worst_difference(skewed, simulated)[0]
+
+    # trim at the run's corner, each skew case with its own VREF(64)
+    probes = strength_probes(banks)
+    deck = strength_deck(preamble, groups, banks, corner[0], (corner[1], i0_corner))
+    log = simulate("strengths", deck, workdir)
+    cases = range(len(TRIM_SKEWS))
+    currents = indexed(read_points(log, "strength", len(TRIM_SKEWS) * len(probes), 3),
+                       [(case, index) for case in cases for index in range(len(probes))], "strengths")
+    if min(currents.values()) <= 0:
+        raise ModelError("strengths: a probe carries no current")
+    shares = []
+    for case in cases:
+        fixed = {side: currents[case, probes.index((side, None))] for side in banks}
+        shares.append({side: {line: currents[case, index] / fixed[side]
+                              for index, (part, line) in enumerate(probes) if part == side and line}
+                       for side in banks})
+
+    codes = sorted({0, TOP_CODE} | {c for code in TRIM_CODES for c in (code - 1, code)})
+    deck = trim_deck(preamble, text, groups, corner[0], corner[1], i0_corner, biases[corner], codes)
+    log = simulate("trim", deck, workdir)
+    rows = [(case, code, 1e-3 * millivolts + 1e-9 * nanovolts) for case, code, millivolts, nanovolts
+            in read_points(log, "trim", len(TRIM_SKEWS) * len(codes), 4)]
+    block = indexed(rows, [(case, code) for case in cases for code in codes], "trim")
+
+    n_vt = fast.parts(corner[1])[1] * thermal_voltage(corner[1])
+    worst = 0.0
+    for case, (name, dsvt, dlvt), mid in zip(cases, TRIM_SKEWS, [vref] + skewed):
+        def model_vref(code):
+            return mid + trim_shift(shares[case]["MF"], shares[case]["MS"], n_vt, code)
+
+        nominal = (block[case, TOP_CODE] - block[case, 0]) / TOP_CODE
+        errors = []
+        for code in TRIM_CODES:
+            model_step = model_vref(code) - model_vref(code - 1)
+            block_step = block[case, code] - block[case, code - 1]
+            errors.append(100 * abs(model_step - block_step) / abs(nominal))
+            out(f"trim step to code {code} at dsvt {dsvt:+g} mV and dlvt {dlvt:+g} mV: "
+                f"model {1e3 * model_step:.4f} mV, block {1e3 * block_step:.4f} mV")
+        label = "" if case == 0 else f"_skew_{name}"
+        figures[f"trim_step{label}_mv"] = 1e3 * (model_vref(TOP_CODE) - model_vref(0)) / TOP_CODE
+        figures[f"trim_step_block{label}_mv"] = 1e3 * nominal
+        figures[f"trim_range_low{label}_pct"] = 100 * (model_vref(0) / mid - 1)
+        figures[f"trim_range_high{label}_pct"] = 100 * (model_vref(TOP_CODE) / mid - 1)
+        figures[f"trim_step_error_skew_{name}_pct"] = max(errors)
+        worst = max(worst, max(errors))
+    figures["trim_step_error_pct"] = worst
 
     for index, (name, _, _) in enumerate(NOISE_BANDS):
         figures[f"dotnoise_estimate_{name}_uv_rms"] = 1e6 * noise[index]

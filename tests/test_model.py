@@ -1,7 +1,8 @@
-"""Tests of the fits, the parsers, the kit's mismatch form and the worst-difference pick of
-model/hopnap_model.py."""
+"""Tests of the fits, the parsers, the trim banks and steps, the kit's mismatch form and the
+worst-difference pick of model/hopnap_model.py."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -98,13 +99,21 @@ def test_loop_current_gives_back_its_constants():
 
 # groups from the extracted netlist
 
+def output(text=NETLIST, code=model.MID_CODE):
+    return model.output_groups(model.read_subckt(text, "ref_output"), code)
+
+
 def test_groups_follow_the_netlist():
     loop = model.current_groups(model.read_subckt(NETLIST, "ref_current"))
-    pair = model.output_groups(model.read_subckt(NETLIST, "ref_output"))
+    pair, banks = output()
     counts = {name: len(units) for name, units in {**loop, **pair}.items()}
     assert counts == {"M1": 1, "M2": 8, "MR": 3, "MB": 6, "PD": 2, "PB": 2, "PC": 2,
-                      "MF": 4, "MFK": 1, "MS": 2, "MD": 2, "PO": 2, "POC": 2}
-    assert model.aspect(pair["MF"]) == pytest.approx(0.56)
+                      "MF": 68, "MFK": 1, "MS": 67, "MD": 4, "SW": 11, "PO": 2, "POC": 1}
+    assert model.aspect(pair["MF"]) == pytest.approx(4 * 8 / 4 + 64 * 1.2 / 7)
+    assert model.aspect(pair["MS"]) == pytest.approx(4 * 2.5 / 4 + 63 * 0.45 / 15)
+    assert [len(segment.units) for segment in banks["MF"].segments] == [1, 2, 4, 8] + [16] * 7
+    assert [segment.line for segment in banks["MS"].segments] == [
+        "B0N", "B1N", "B2N", "B3N", "T1N", "T2N", "T3N", "T4N", "T5N", "T6N", "T7N"]
 
 
 def test_groups_ignore_dummies_and_device_order():
@@ -112,28 +121,129 @@ def test_groups_ignore_dummies_and_device_order():
     ports, body = rest.split("\n", 1)
     body, tail = body.split(".ends ref_output", 1)
     lines = body.replace("\n+", " ").strip().splitlines()
-    extra = ["X90 VREF VREF VREF VREF sky130_fd_pr__nfet_01v8_lvt w=1.4 l=10",
-             "X91 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=10",
-             "X92 VREF VSS VREF VREF sky130_fd_pr__nfet_01v8_lvt w=1.4 l=10"]
+    extra = ["X990 VREF VREF VREF VREF sky130_fd_pr__nfet_01v8_lvt w=8 l=4",
+             "X991 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=4",
+             "X992 VREF VSS VREF VREF sky130_fd_pr__nfet_01v8_lvt w=8 l=4"]
     body = "\n".join(extra + lines[::-1])
-    text = f"{head}.subckt ref_output{ports}\n{body}\n.ends ref_output{tail}"
-    pair = model.output_groups(model.read_subckt(text, "ref_output"))
+    pair, _ = output(f"{head}.subckt ref_output{ports}\n{body}\n.ends ref_output{tail}")
     assert {name: len(units) for name, units in pair.items()} == {
-        "MF": 4, "MFK": 1, "MS": 2, "MD": 2, "PO": 2, "POC": 2}
+        "MF": 68, "MFK": 1, "MS": 67, "MD": 4, "SW": 11, "PO": 2, "POC": 1}
 
 
 def test_half_mf_moves_the_group():
-    text = NETLIST.replace("X2 nf vg VREF VREF", "X2 VREF VREF VREF VREF")
-    text = text.replace("X3 nf vg VREF VREF", "X3 VREF VREF VREF VREF")
-    assert len(model.output_groups(model.read_subckt(text, "ref_output"))["MF"]) == 2
+    fixed = re.compile(r"^(X\d+) (?:nf vg VREF|VREF vg nf) VREF (.* w=8 l=4)$", re.M)
+    assert len(fixed.findall(NETLIST)) == 4
+    text = fixed.sub(r"\1 VREF VREF VREF VREF \2", NETLIST, count=2)
+    assert len(output(text)[0]["MF"]) == 66
+
+
+@pytest.mark.parametrize("code", [0, 1, 63, 64, 65, 127])
+def test_only_closed_segments_count(code):
+    pair, _ = output(code=code)
+    assert len(pair["MF"]) == 4 + code
+    assert len(pair["MS"]) == 4 + 127 - code
+    assert len(pair["SW"]) == 11
+    assert {switch.gate for switch in pair["SW"]} <= model.trim_lines(code)
+
+
+def test_trim_lines_decode_every_code():
+    assert model.trim_lines(64) == {"T1", "T2", "T3", "T4", "B0N", "B1N", "B2N", "B3N",
+                                    "T5N", "T6N", "T7N"}
+    assert model.trim_lines(0) == {f"{line}N" for line in model.TRIM_LINES}
+    assert model.trim_lines(127) == set(model.TRIM_LINES)
+    _, banks = output()
+    for code in range(128):
+        assert len(banks["MF"].units(code)) == 4 + code
+        assert len(banks["MS"].units(code)) == 4 + 127 - code
+    for code in (-1, 128):
+        with pytest.raises(model.ModelError):
+            model.trim_lines(code)
+
+
+def test_trim_sources_set_the_code():
+    lines = model.trim_sources(64, 1.55).splitlines()
+    assert "vtrim6 ntrim6 0 1.55" in lines and "vtrim5 ntrim5 0 0" in lines
+    assert model.trim_alters(65, "1.3") == ["alter vtrim0 1.3"] + [
+        f"alter vtrim{bit} 0" for bit in range(1, 6)] + ["alter vtrim6 1.3"]
+
+
+def garble(pattern, replacement):
+    text, count = re.subn(pattern, replacement, NETLIST, count=1, flags=re.M)
+    assert count == 1
+    return text
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    # a follower switch on the complement of its line
+    (r"^(X\d+ \S+) T3 (\S+ VREF sky130_fd_pr__nfet_01v8 )", r"\1 T3N \2"),
+    # a sink switch on a net that is no trim line
+    (r"^(X\d+ \S+) T5N (\S+ VSS sky130_fd_pr__nfet_01v8 )", r"\1 SLEEP \2"),
+    # a follower unit fewer in one segment
+    (r"^X\d+ \S+ vg \S+ VREF sky130_fd_pr__nfet_01v8_lvt .*w=1\.2 l=7\n", ""),
+    # two switches on one segment
+    (r"^X\d+( \S+ T2N \S+ VSS .*)$", r"X998\1\nX999\1"),
+])
+def test_garbled_trim_bank_fails(pattern, replacement):
+    with pytest.raises(model.ModelError):
+        output(garble(pattern, replacement))
 
 
 def test_missing_cell_or_group_fails():
     with pytest.raises(model.ModelError):
         model.read_subckt(NETLIST.replace(".ends ref_output", ""), "ref_output")
     with pytest.raises(model.ModelError):
-        model.output_groups(model.read_subckt(NETLIST.replace("nfet_01v8_lvt", "nfet_01v8"),
-                                              "ref_output"))
+        output(NETLIST.replace("nfet_01v8_lvt", "nfet_01v8"))
+
+
+# trim steps
+
+# shares of the fixed part: 2% a follower unit, 2.5% a sink unit
+FOLLOWER = {line: 0.02 * model.weight(line) for line in model.TRIM_LINES}
+SINK = {f"{line}N": 0.025 * model.weight(line) for line in model.TRIM_LINES}
+N_VT = 0.03
+
+# strengths by hand: SF(64) = 1 + 4 * 0.32, SS(64) = 1 + 15 * 0.025 + 3 * 0.4
+KNOWN = {
+    # code: VREF(code) - VREF(64) in mV
+    63: -1e3 * N_VT * (math.log(2.28 / 2.26) - math.log(2.575 / 2.6)),
+    65: 1e3 * N_VT * (math.log(2.30 / 2.28) - math.log(2.55 / 2.575)),
+    0: 1e3 * N_VT * (math.log(1 / 2.28) - math.log(4.175 / 2.575)),
+    127: 1e3 * N_VT * (math.log(3.54 / 2.28) - math.log(1 / 2.575)),
+}
+
+
+def known_steps_hold(shift):
+    return all(1e3 * shift(FOLLOWER, SINK, N_VT, code) == pytest.approx(mv, rel=1e-9)
+               for code, mv in KNOWN.items())
+
+
+def test_trim_steps_of_a_known_pair():
+    assert KNOWN[63] == pytest.approx(-0.55418, abs=1e-5)
+    assert KNOWN[65] == pytest.approx(0.55470, abs=1e-5)
+    assert (KNOWN[127] - KNOWN[0]) / 127 == pytest.approx(0.63620, abs=1e-5)
+    assert model.trim_shift(FOLLOWER, SINK, N_VT, 64) == 0
+    assert known_steps_hold(model.trim_shift)
+
+
+@pytest.mark.parametrize("slip", [
+    # banks swapped
+    lambda follower, sink, n_vt, code: model.trim_shift(sink, follower, n_vt, code),
+    # 2 n Vt, as in the EKV form
+    lambda follower, sink, n_vt, code: model.trim_shift(follower, sink, 2 * n_vt, code),
+    # the sink term added
+    lambda follower, sink, n_vt, code: (model.trim_shift(follower, {}, n_vt, code)
+                                        - model.trim_shift({}, sink, n_vt, code)),
+])
+def test_known_steps_catch_a_slip(slip):
+    assert not known_steps_hold(slip)
+
+
+def test_trim_steps_shrink_in_the_follower_and_grow_in_the_sink():
+    only_follower = [model.trim_shift(FOLLOWER, {}, N_VT, code) for code in range(128)]
+    only_sink = [model.trim_shift({}, SINK, N_VT, code) for code in range(128)]
+    assert np.all(np.diff(np.diff(only_follower)) <= 1e-15)
+    assert np.all(np.diff(np.diff(only_sink)) >= -1e-15)
+    assert np.all(np.diff(only_follower) > 0) and np.all(np.diff(only_sink) > 0)
 
 
 # the kit's mismatch form
@@ -248,50 +358,64 @@ def test_worst_difference_of_unequal_lists_fails():
 def test_canned_run_gives_the_figures(environment):
     lines = []
     figures = model.run(environment, out=lines.append)
-    assert figures["vref_error_mv"] == pytest.approx(0.0742, abs=0.002)
-    assert figures["i0_simulated_na"] == pytest.approx(15.1235, rel=1e-4)
-    assert figures["i0_formula_na"] == pytest.approx(15.12, rel=0.005)
-    assert figures["vref_model_mv"] == pytest.approx(131.70, abs=0.05)
-    assert figures["sensitivity_mf"] == pytest.approx(-0.981, abs=1e-3)
-    assert figures["sensitivity_ms"] == pytest.approx(0.8737, abs=1e-3)
-    assert figures["mismatch_sigma_mv"] == pytest.approx(1.432, abs=0.005)
-    assert figures["mismatch_sigma_over_mean_pct"] == pytest.approx(1.087, abs=0.005)
-    assert figures["vref_skew_up_macro_mv"] == pytest.approx(160.064)
-    assert figures["vref_skew_down_model_mv"] == pytest.approx(103.47, abs=0.05)
-    assert figures["vref_skew_error_mv"] == pytest.approx(0.142, abs=0.005)
-    assert figures["dotnoise_estimate_0p1_10hz_uv_rms"] == pytest.approx(9.92285)
-    assert len(lines) == 8
+    assert figures["vref_error_mv"] == pytest.approx(0.1071, abs=0.002)
+    assert figures["i0_simulated_na"] == pytest.approx(15.952, rel=1e-4)
+    assert figures["i0_formula_na"] == pytest.approx(15.95, rel=0.005)
+    assert figures["vref_model_mv"] == pytest.approx(142.83, abs=0.05)
+    assert figures["sensitivity_mf"] == pytest.approx(-0.9837, abs=1e-3)
+    assert figures["sensitivity_ms"] == pytest.approx(0.8035, abs=1e-3)
+    assert figures["mismatch_sigma_mv"] == pytest.approx(1.506, abs=0.005)
+    assert figures["mismatch_sigma_over_mean_pct"] == pytest.approx(1.054, abs=0.005)
+    assert figures["vref_skew_up_macro_mv"] == pytest.approx(172.319)
+    assert figures["vref_skew_down_model_mv"] == pytest.approx(113.16, abs=0.05)
+    assert figures["vref_skew_error_mv"] == pytest.approx(0.174, abs=0.005)
+    assert figures["trim_step_mv"] == pytest.approx(0.6191, abs=5e-4)
+    assert figures["trim_step_block_mv"] == pytest.approx((183.355966 - 103.589594) / 127, abs=1e-9)
+    assert figures["trim_range_low_pct"] == pytest.approx(-27.02, abs=0.05)
+    assert figures["trim_range_high_pct"] == pytest.approx(28.03, abs=0.05)
+    assert figures["trim_step_error_skew_zero_pct"] == pytest.approx(2.395, abs=0.01)
+    assert figures["trim_step_error_pct"] == pytest.approx(4.554, abs=0.01)
+    assert figures["dotnoise_estimate_0p1_10hz_uv_rms"] == pytest.approx(8.86785)
+    assert len(lines) == 8 + 3 * len(model.TRIM_CODES)
 
 
 def test_mismatch_follows_each_sensitivity(environment, monkeypatch):
     def doubled(name, body, workdir):
         text = canned(name, body, workdir)
-        return text.replace("output: 4 0.24525", "output: 4 0.49050") if name == "devices" else text
+        return text.replace("output: 78 0.118669", "output: 78 0.237338") if name == "devices" else text
 
     base = model.run(environment, out=lambda line: None)
     monkeypatch.setattr(model, "simulate", doubled)
     figures = model.run(environment, out=lambda line: None)
-    unit = 0.24525 * 5.456 / 14 ** 0.5
+    unit = 0.118669 * 5.456 / 32 ** 0.5
     assert figures["mismatch_sigma_mv"] ** 2 - base["mismatch_sigma_mv"] ** 2 == pytest.approx(
         3 * unit ** 2, rel=1e-3)
 
 
 @pytest.mark.parametrize("name, old, new", [
-    ("macro", "macro: 1.8 70.0 0.131804\n", ""),
-    ("macro", "0.131804", "0.1318.04"),
-    ("macro", "noise: 1 4.66078E-05", "noise: 1"),
-    ("macro", "skew: 1 0.10361\n", ""),
+    ("macro", "macro: 1.8 70.0 0.142909\n", ""),
+    ("macro", "0.142909", "0.1429.09"),
+    ("macro", "noise: 1 5.11659E-05", "noise: 1"),
+    ("macro", "skew: 1 0.113115\n", ""),
     ("macro", "skew: 1", "skew: 0"),
-    ("current", "current: 1.55 27.0 1.51235E-08\n", ""),
-    ("current", "1.51235E-08", "nan"),
+    ("current", "current: 1.55 27.0 1.5952E-08\n", ""),
+    ("current", "1.5952E-08", "nan"),
     ("current", "current: 1.55 27.0", "current: 1.3 27.0"),
-    ("current", "bias: 1.55 27.0 0.464326 ", "bias: 1.55 27.0 "),
+    ("current", "bias: 1.55 27.0 0.466571 ", "bias: 1.55 27.0 "),
     ("macro", "macro: 1.8 70.0", "macro: 1.8 27.0"),
     ("devices", "device: 70.0", "Error: no such vector vms\ndevice: 70.0"),
-    ("devices", "output: 8 0.00834367\n", ""),
-    ("devices", "output_current: 305551", "output_current: 305.551.0"),
+    ("devices", "output: 8 -0.00705054\n", ""),
+    ("devices", "output_current: 438795", "output_current: 438.795.0"),
     ("loop", "loop: 5 ", "loop: 50 "),
-    ("loop", "loop_current: 1.51235E-08", "loop_current: 1.2E-13"),
+    ("loop", "loop_current: 1.5952E-08", "loop_current: 1.2E-13"),
+    ("strengths", "strength: 1 3 5.47886E-10\n", ""),
+    ("strengths", "strength: 2 0 ", "strength: 1 0 "),
+    ("strengths", "strength: 0 0 8.28098E-09", "strength: 0 0 -8.28098E-09"),
+    ("strengths", "strength: 1 3 ", "strength: 1 3.5 "),
+    ("trim", "trim: 0 64 142 537106\n", ""),
+    ("trim", "trim: 2 127 ", "trim: 2 126 "),
+    ("trim", "trim: 0 65 143 100564", "trim: 0 65 143.100564"),
+    ("trim", "trim: 1 16 144 559640", "trim: 1 16 144 5596A0"),
 ])
 def test_missing_or_garbled_output_fails(environment, monkeypatch, name, old, new):
     def broken(deck, body, workdir):
