@@ -339,6 +339,14 @@ XMFK VDDA NB NF VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 
 XKG1 VG  SLEEP KG1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XKG2 KG1 SLEEP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
+* VREF decoupling, four MIM capacitors over the banks
+* The follower bank's gates couple VG into VREF through some 2 pF of gate to pocket
+* capacitance. 10 pF of our own against VSS keeps a supply step's dip of VG off VREF.
+XCV1 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35
+XCV2 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35
+XCV3 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35
+XCV4 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35
+
 * VREF clamps, on SLEEP and on VREF_HOLD, two in series each
 XKR1 VREF SLEEP     KR1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XKR2 KR1  SLEEP     VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

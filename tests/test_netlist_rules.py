@@ -174,3 +174,12 @@ def test_parse_value(text, value):
 def test_parse_value_rejects(text):
     with pytest.raises(ValueError):
         netlist_rules.parse_value(text)
+
+
+def test_mim_capacitor_takes_two_pins(tmp_path):
+    paths = project_copy(tmp_path)
+    path = tmp_path / "ref_output.spice"
+    plant(path, "XCV1 VREF VSS sky130_fd_pr__cap_mim_m3_1", "XCV1 VREF VSS VDDA sky130_fd_pr__cap_mim_m3_1")
+    code, lines = run("--drawn", DRAWN, *paths)
+    assert code == 2
+    assert "XCV1 has 3 pins, sky130_fd_pr__cap_mim_m3_1 takes 2" in lines[0]

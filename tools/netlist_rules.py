@@ -15,6 +15,7 @@ KIT = "sky130_fd_pr__"
 KIT_MOS = {"nfet_01v8", "nfet_01v8_lvt", "nfet_03v3_nvt", "nfet_05v0_nvt", "nfet_g5v0d10v5",
            "nfet_g5v0d16v0", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt", "pfet_g5v0d10v5",
            "pfet_g5v0d16v0"}
+KIT_CAP = {"cap_mim_m3_1", "cap_mim_m3_2"}
 SUPPLIES = {"VDD", "VSS"}
 
 # geometry in um, loads in F
@@ -141,6 +142,8 @@ def check_cell(cell, cells, drawn):
         elif card.model.startswith(KIT) and card.model[len(KIT):] in KIT_MOS:
             pins = 4
             findings += check_mos(card)
+        elif card.model.startswith(KIT) and card.model[len(KIT):] in KIT_CAP:
+            pins = 2
         else:
             raise NetlistError(cell.path, card.line,
                                f"{card.name} instances unknown subckt {card.model}")
