@@ -3,13 +3,18 @@
 Every MOS unit is one finger drawn from the kit's layers, with its gate contact
 above the diffusion and met1 columns on source and drain. Units are placed in
 rows and tied with straight li1, met1 and met2 straps. Each block is a flat
-cell of its own, written to build/gds/CELL.gds.
+cell of its own, written to build/gds/CELL.gds. The trim banks of ref_output
+take their units, switches and groups from tools/trim_banks.py, which also
+types them into the schematic.
 """
 
 import os
 import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tools"))
+import trim_banks  # noqa: E402
 
 # ref_current unit counts
 K_UNITS = 8             # M2 units, with M1 on their centroid
@@ -29,11 +34,10 @@ XNS_SIZE = (1, 4)
 XPW_SIZE = (0.42, 8)
 
 # ref_output threshold row, left to right, one unit a pocket
-# D is an end dummy. TF and TS are four slots kept for the trim cells, two beside
-# MF on VREF and two beside MS on VSS, and hold dummies until then. The pockets
-# of D, MF and TF are on VREF, the others on VSS.
-THRESHOLD_ROW = ["D", "MF", "MD", "MS", "MF", "TF", "TS", "TS", "TF", "MF", "MS", "MD", "MF", "D"]
-VREF_POCKETS = {"D", "MF", "TF"}
+# D is an end dummy and TRIM the place of the two trim banks, between the halves.
+# The pockets of D and MF are on VREF, those of MD and MS on VSS.
+THRESHOLD_ROW = ["D", "MF", "MS", "MD", "MF", "MS", "MD", "TRIM", "MD", "MS", "MF", "MD", "MS", "MF", "D"]
+VREF_POCKETS = {"D", "MF"}
 MF_UNITS = THRESHOLD_ROW.count("MF")
 PO_UNITS = 2
 POC_FINGERS = 1
@@ -43,11 +47,16 @@ OUTPUT_CLAMPS = ["KH2", "KH1", "KR2", "KR1", "KG2", "KG1"]
 MF_FLAVOURS = ["nfet_lvt"] * MF_UNITS
 MFK_FLAVOUR = "nfet_lvt"
 
-# ref_output unit sizes, in um
-PAIR_W, PAIR_L = 1.4, 10
+# ref_output unit sizes, (W, L) in um, the end dummies as MF
+PAIR_UNITS = {"MD": (4.5, 4), "MS": (2.5, 4), "MF": (8, 4), "D": (8, 4)}
 MFK_W, MFK_L = 4, 1
 PO_W, PO_L = 10, 1
 POC_W, POC_L = 10 / POC_FINGERS, 0.25
+
+# trim banks, rows of units counted outwards from the channel
+FOLLOWER_ROWS = 8
+SINK_ROWS = 16
+MODEL_FLAVOURS = {trim_banks.LVT: "nfet_lvt", trim_banks.SVT: "nfet"}
 
 # layers (GDS number, datatype)
 LAYERS = {
@@ -67,6 +76,7 @@ MCON_SPACE = 190
 VIA = 150
 UNIT_GAP = 270
 ENDCAP = 130
+POLY_SPACE = 210
 GATE_SPACE = 55
 POLY_CONTACT_GAP = 235
 CUT_ENCLOSURE = 80
@@ -85,23 +95,46 @@ DNWELL_INSIDE = 1030
 LI_LENGTH = 350
 MET1_LENGTH = 370
 
-# ref_output heights above the deep n-well bottom, in um
-WELL_TAP_Y = DNWELL_INSIDE / 1000 + 0.6
-ROW_Y = WELL_TAP_Y + 0.7
-VREF_Y = ROW_Y + 0.35
-NF_Y = ROW_Y + 1.05
-GATE_Y = ROW_Y + PAIR_W + 0.32
-VDDA_Y = ROW_Y + 3.3
-NPO_Y = 7.0
-WELL_TOP = ROW_Y + MFK_W + 0.9 + DNWELL_INSIDE / 1000
-PO_Y = 0.9
+# ref_output channel, heights above its VSS track in um
+# The fixed units hang their gate contacts into the channel, so VG, VREF and NF
+# all run there, and the banks reach them from above and below.
+CHANNEL_VG = 0.5
+CHANNEL_ROW = CHANNEL_VG + 0.32
+CHANNEL_VREF = CHANNEL_ROW + 0.3
+CHANNEL_NF = CHANNEL_ROW + 0.76
+CHANNEL_VDDA = CHANNEL_ROW + 2.0
+FOLLOWER_BASE = CHANNEL_NF + 0.3
+SINK_BASE = -0.3
+POCKET_BELOW = 0.6
+POCKET_ABOVE = 0.5
+PO_TAP_DROP = 0.585
+
+# PO leg, under the left arm of the deep n-well, heights above its diffusion in um
+PO_VG = 0.5
+PO_NPO = 5.0
 
 # ref_output spacings, in um
 GAP = UNIT_GAP / 1000
 POCKET_MARGIN = 0.5
 POCKET_STRIP = 0.9
 DNWELL_CLEARANCE = 4.6
-RING_CLEARANCE = 1.0
+RISER_SPACE = 0.6
+SUBSTRATE_TAP_DROP = 1.4
+
+# trim bank spacings, in um
+# A row's gate contacts, then poly spacing and the next row's end cap.
+BANK_ROW_SPACE = (POLY_CONTACT_GAP + CUT + CUT_ENCLOSURE + POLY_SPACE + ENDCAP) / 1000
+BANK_MARGIN = 1.0
+BANK_TAP_Y = 0.45
+BANK_OUTER_TAP = 1.045
+BANK_TAP_GAP = 0.6
+BANK_SWITCH_RISE = 1.6
+BANK_BRIDGE_DROP = 0.5
+BANK_POCKET_TOP = 1.2
+BANK_TRACK = 0.3
+BANK_TRACK_STEP = 0.6
+LI_SPACE = 0.17
+SOURCE_COLUMN = (SOURCE_LENGTH - GATE_SPACE - CUT / 2) / 1000
 
 # half a via pad, and the width of a met1 riser, in um
 PAD = 0.16
@@ -166,11 +199,13 @@ def contact_column(shapes, across, start, stop, space, vertical=True):
 
 # transistor unit
 
-def mos(cell, x, y, w, l, flavour="nfet", flip=False):
+def mos(cell, x, y, w, l, flavour="nfet", flip=False, gate="bar"):
     """One finger at (x, y): diffusion lower left corner, width w up, length l right.
 
     Source on the left, drain on the right, gate contact above the diffusion
-    (below it when flip). Returns the met1 boxes of g, s and d, in um.
+    (below it when flip). gate "bar" puts met1 along the whole gate contact,
+    "stub" only a short piece in its middle, so that met1 columns can pass it.
+    Returns the met1 boxes of g, s and d and the gate's li1 as pad, in um.
     """
     w, l = nm(w), nm(l)
     implant, marker = FLAVOURS[flavour]
@@ -198,8 +233,14 @@ def mos(cell, x, y, w, l, flavour="nfet", flip=False):
     drawn["npc"].append(licons.enlarged(NPC_ENCLOSURE, NPC_ENCLOSURE))
     gate_li = licons.enlarged(CUT_ENCLOSURE, 0)
     drawn["li1"].append(gate_li)
-    mcons = contact_column(drawn["mcon"], contact_bottom, gate_li.left, gate_li.right,
-                           MCON_SPACE, vertical=False)
+    if gate == "bar":
+        mcons = contact_column(drawn["mcon"], contact_bottom, gate_li.left, gate_li.right,
+                               MCON_SPACE, vertical=False)
+    else:
+        middle = pad_left + pad_width // 2
+        middle -= middle % GRID
+        mcons = contact_column(drawn["mcon"], contact_bottom, middle - CUT // 2, middle + CUT // 2,
+                               MCON_SPACE, vertical=False)
     terminals = {"g": stretch(mcons.enlarged(60, 30), MET1_LENGTH, False, centred=True)}
 
     # source and drain columns
@@ -222,6 +263,7 @@ def mos(cell, x, y, w, l, flavour="nfet", flip=False):
     for name, boxes in drawn.items():
         for box in boxes:
             rect(cell, name, box.transformed(place))
+    terminals["pad"] = gate_li
     return {name: um(box.transformed(place)) for name, box in terminals.items()}
 
 
@@ -249,55 +291,74 @@ def tap_strip(cell, x0, x1, y, kind="p"):
     kind "p" is a substrate or p-well tap, "n" an n-well tap with its own
     n-well. Returns the met1 rail box in um.
     """
-    left, right, middle = nm(x0), nm(x1), nm(y)
-    tap = db.Box(left, middle - TAP_HEIGHT // 2, right, middle + TAP_HEIGHT // 2)
-    rect(cell, "tap", tap)
-    rect(cell, "psdm" if kind == "p" else "nsdm", tap.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+    middle = nm(y)
+    return tap(cell, db.Box(nm(x0), middle - TAP_HEIGHT // 2, nm(x1), middle + TAP_HEIGHT // 2), kind)
+
+
+def tap_column(cell, x, y0, y1, kind="p"):
+    """Tap strip from y0 to y1 with its left edge at x; otherwise as tap_strip."""
+    return tap(cell, db.Box(nm(x), nm(y0), nm(x) + TAP_HEIGHT, nm(y1)), kind)
+
+
+def tap(cell, box, kind, rail=True):
+    """Tap diffusion box (nm), TAP_HEIGHT across, with contacts along it.
+
+    Without rail it stops at li1, for strips that met1 crosses; it then
+    returns the li1 box.
+    """
+    vertical = box.height() > box.width()
+    rect(cell, "tap", box)
+    rect(cell, "psdm" if kind == "p" else "nsdm", box.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
     if kind == "n":
         margin = max(NWELL_ENCLOSURE, (NWELL_WIDTH - TAP_HEIGHT + 1) // 2)
-        rect(cell, "nwell", tap.enlarged(NWELL_ENCLOSURE, margin + margin % GRID))
+        margin += margin % GRID
+        rect(cell, "nwell", box.enlarged(margin, NWELL_ENCLOSURE) if vertical
+             else box.enlarged(NWELL_ENCLOSURE, margin))
 
-    cut_bottom = middle - CUT // 2
+    across = (box.left if vertical else box.bottom) + (TAP_HEIGHT - CUT) // 2
+    start, stop = (box.bottom, box.top) if vertical else (box.left, box.right)
     shapes = []
-    licons = contact_column(shapes, cut_bottom, left + TAP_END, right - TAP_END, LICON_SPACE,
-                            vertical=False)
-    for box in shapes:
-        rect(cell, "licon", box)
-    li = rect(cell, "li1", licons.enlarged(CUT_ENCLOSURE, 0))
+    licons = contact_column(shapes, across, start + TAP_END, stop - TAP_END, LICON_SPACE, vertical)
+    for cut in shapes:
+        rect(cell, "licon", cut)
+    li = rect(cell, "li1", licons.enlarged(0, CUT_ENCLOSURE) if vertical
+              else licons.enlarged(CUT_ENCLOSURE, 0))
+    if not rail:
+        return um(li)
     shapes = []
-    mcons = contact_column(shapes, cut_bottom, li.left, li.right, MCON_SPACE, vertical=False)
-    for box in shapes:
-        rect(cell, "mcon", box)
+    start, stop = (li.bottom, li.top) if vertical else (li.left, li.right)
+    mcons = contact_column(shapes, across, start, stop, MCON_SPACE, vertical)
+    for cut in shapes:
+        rect(cell, "mcon", cut)
     return um(rect(cell, "met1", mcons.enlarged(60, 60)))
 
 
 # deep n-well row
 
-def threshold_well(cell, x0, y0, x1, y1, pockets):
-    """Deep n-well from (x0, y0) to (x1, y1), all n-well but for p-well pockets.
+def threshold_well(cell, column, arm, pockets):
+    """Deep n-well of a tall column and a long arm across it (um boxes).
 
-    pockets are (left, right) pairs in um, inside the ring, each as tall as the ring's
-    hole. Returns the pocket boxes and the met1 rails of the n-tap strips, in um.
+    It is all n-well but for the p-well pockets (um boxes). Returns the met1
+    rails of the n-tap columns in the arm's left and right ring bands.
     """
-    deep = db.Box(nm(x0), nm(y0), nm(x1), nm(y1))
-    rect(cell, "dnwell", deep)
-    outer = deep.enlarged(DNWELL_OUTSIDE, DNWELL_OUTSIDE)
-    inner = deep.enlarged(-DNWELL_INSIDE, -DNWELL_INSIDE)
-    assert nm(pockets[0][0]) >= inner.left and nm(pockets[-1][1]) <= inner.right
+    boxes = [db.Box(*(nm(value) for value in box)) for box in (column, arm)]
+    deep = db.Region()
+    for box in boxes:
+        deep.insert(box)
+    deep.merge()
+    cell.shapes(layer(cell, "dnwell")).insert(deep)
+    holes = db.Region()
+    for pocket in pockets:
+        holes.insert(db.Box(*(nm(value) for value in pocket)))
+    assert (holes - deep.sized(-DNWELL_INSIDE)).is_empty()
+    cell.shapes(layer(cell, "nwell")).insert(deep.sized(DNWELL_OUTSIDE) - holes)
 
-    # ring bands, then the strips between pockets
-    rect(cell, "nwell", db.Box(outer.left, inner.top, outer.right, outer.top))
-    rect(cell, "nwell", db.Box(outer.left, outer.bottom, outer.right, inner.bottom))
-    lefts = [outer.left] + [nm(right) for _, right in pockets]
-    rights = [nm(left) for left, _ in pockets] + [outer.right]
-    for left, right in zip(lefts, rights):
-        rect(cell, "nwell", db.Box(left, outer.bottom, right, outer.top))
-
-    offset = (DNWELL_INSIDE - DNWELL_OUTSIDE) / 2000
-    rails = [tap_strip(cell, x0, x1, y1 - offset, "n"),
-             tap_strip(cell, x0, x1, y0 + offset, "n")]
-    holes = [(left, inner.bottom / 1000, right, inner.top / 1000) for left, right in pockets]
-    return holes, rails
+    arm = boxes[1]
+    inner = arm.enlarged(-DNWELL_INSIDE, -DNWELL_INSIDE)
+    offset = (DNWELL_INSIDE - DNWELL_OUTSIDE) // 2 - TAP_HEIGHT // 2
+    offset -= offset % GRID
+    return [tap(cell, db.Box(x, inner.bottom, x + TAP_HEIGHT, inner.top), "n")
+            for x in (arm.left + offset, arm.right - offset - TAP_HEIGHT)]
 
 
 # wiring
@@ -605,148 +666,473 @@ def ref_current():
     return layout
 
 
+# trim banks
+
+def bank_plan(rows):
+    """Slots of a bank row and the places of its binary units.
+
+    A thermometer cell fills whole columns of rows units. Cells go from the
+    centre outwards, alternately left and right, with the binary columns beside
+    the centre one. Returns the slots, each ("T", line) or ("B", column), and
+    {(column, row): line} for the binary units, None for a spare place.
+    """
+    cells = [line for line, count in trim_banks.groups() if count == trim_banks.CELL_SIZE]
+    binary = [(line, count) for line, count in trim_banks.groups() if count != trim_banks.CELL_SIZE]
+    assert trim_banks.CELL_SIZE % rows == 0
+    width = trim_banks.CELL_SIZE // rows
+    units = sum(count for _, count in binary)
+    columns = -(-units // rows)
+
+    middle = [("T", cells[0])] * width if len(cells) % 2 else []
+    split = -(-columns // 2)
+    middle = [("B", column) for column in range(split)] + middle
+    middle += [("B", column) for column in range(split, columns)]
+    left, right = [], []
+    for index, line in enumerate(cells[len(cells) % 2:]):
+        side = left if index % 2 == 0 else right
+        side.append([("T", line)] * width)
+    slots = [slot for cell in reversed(left) for slot in cell] + middle
+    slots += [slot for cell in right for slot in cell]
+
+    # binary places, each group point-symmetric about the block's centre
+    # An odd group pairs with the spare, which takes the outer row: there its
+    # gate contact can be left off the row's VG strap.
+    def partner(place):
+        return (columns - 1 - place[0], rows - 1 - place[1])
+
+    odd = [line for line, count in binary if count % 2]
+    assert len(odd) == columns * rows - units <= 1
+    places = {}
+    if odd:
+        spare = (columns - 1, rows - 1)
+        places[spare] = None
+        places[partner(spare)] = odd[0]
+    pairs = sorted({tuple(sorted((place, partner(place))))
+                    for place in ((column, row) for column in range(columns) for row in range(rows))
+                    if place not in places},
+                   key=lambda pair: (abs(pair[0][1] - (rows - 1) / 2), pair))
+    queue = [line for line, count in sorted(binary, key=lambda group: group[1])
+             for _ in range(count // 2)]
+    assert len(queue) == len(pairs)
+    for pair, line in zip(pairs, queue):
+        for place in pair:
+            places[place] = line
+    return slots, places
+
+
+def trim_bank(layout, name, unit, rows, on_vref, targets, suffix):
+    """One trim bank in a cell of its own, drawn outwards from the channel.
+
+    y = 0 is the pocket's edge on the channel side and x = 0 the centre of the
+    row of units. Each unit faces the channel with its VREF side, the source
+    in the follower bank (on_vref, whose pocket is VREF) and the drain in the
+    sink bank. The group side runs outwards to the switches, whose gates leave
+    the cell at its outer edge. targets are the local heights of the channel
+    tracks "vref", "vg" and "body", and "far" for the follower's NF.
+    Returns the cell, its pocket and its extent along x, in um, and the x
+    where its rails meet each channel track.
+    """
+    cell = layout.create_cell(name)
+    model, w, l = unit
+    flavour = MODEL_FLAVOURS[model]
+    vref_side, group_side = ("s", "d") if on_vref else ("d", "s")
+    switch_model, switch_w, switch_l = trim_banks.SWITCH
+    assert trim_banks.DIFFUSION * 1000 == SOURCE_LENGTH
+
+    slots, places = bank_plan(rows)
+    count = len(slots)
+    pitch = unit_pitch(l)
+    row_pitch = snap(w + BANK_ROW_SPACE)
+    length = 2 * SOURCE_LENGTH / 1000 + l
+    outer = rows - 1
+
+    def x_of(slot):
+        return snap((slot - count / 2) * pitch + GAP / 2)
+
+    def y_of(row):
+        return snap(BANK_MARGIN + row * row_pitch)
+
+    line_of = {}
+    for slot, (kind, value) in enumerate(slots):
+        for row in range(rows):
+            line_of[slot, row] = value if kind == "T" else places[value, row]
+    spares = [place for place, line in line_of.items() if line is None]
+    assert all(row == outer for _, row in spares)
+
+    landings = {"vref": [], "vg": [], "body": [], "far": []}
+    body = "vref" if on_vref else "body"
+
+    def land(column, target):
+        landings[target].append(reach(cell, column, targets[target]))
+
+    # units, a dummy at each end of every row
+    units = {}
+    for row in range(rows):
+        for slot in range(-1, count + 1):
+            units[slot, row] = mos(cell, x_of(slot), y_of(row), w, l, flavour, gate="stub")
+    if flavour == "nfet_lvt":
+        margin = LVTN_ENCLOSURE / 1000
+        strap(cell, "lvtn", x_of(-1) - margin, y_of(0) - margin,
+              x_of(count) + length + margin, y_of(outer) + w + margin)
+
+    # body taps: columns beside the end dummies, li1 strips along both long sides
+    # The strips keep every unit and switch within the 15 um of LU.2.1. Rails cross
+    # them, so they stop at li1 and reach the body through the columns.
+    y_switch = snap(y_of(outer) + w + BANK_SWITCH_RISE)
+    strips = [BANK_TAP_Y, snap(y_of(outer) + w + BANK_OUTER_TAP)]
+    tap_left = snap(x_of(-1) - BANK_TAP_GAP - TAP_HEIGHT / 1000)
+    tap_right = snap(x_of(count) + length + BANK_TAP_GAP)
+    half_tap = TAP_HEIGHT / 2000
+    taps = [tap_column(cell, x, strips[0] - half_tap, strips[1] + half_tap, "p")
+            for x in (tap_left, tap_right)]
+    for y in strips:
+        strip = tap(cell, db.Box(nm(tap_left) + TAP_HEIGHT, nm(y) - TAP_HEIGHT // 2,
+                                 nm(tap_right), nm(y) + TAP_HEIGHT // 2), "p", rail=False)
+        strap(cell, "li1", tap_left, strip[1], tap_right + TAP_HEIGHT / 1000, strip[3])
+    for rail in taps:
+        land(rail, body)
+    for row in range(rows):
+        for slot, rail in ((-1, taps[0]), (count, taps[1])):
+            dummy_unit = units[slot, row]
+            gate = dummy_unit["g"]
+            strap(cell, "met1", min(dummy_unit["s"][0], rail[0]), gate[1],
+                  max(dummy_unit["d"][2], rail[2]), gate[3])
+            for column in (dummy_unit["s"], dummy_unit["d"]):
+                reach(cell, column, centre_y(gate))
+
+    # VG strap along each row on li1
+    # met1 can't be used, since the VREF and group columns cross the gate contacts.
+    # It steps outwards around a spare's gate contact, which is tied to the body.
+    li_width = CUT / 1000
+    for row in range(rows):
+        first, last = units[0, row]["pad"], units[count - 1, row]["pad"]
+        gaps = sorted(slot for slot in range(count) if line_of[slot, row] is None)
+        edges = [first[0]]
+        for slot in gaps:
+            pad = units[slot, row]["pad"]
+            before, after = snap(pad[0] - LI_SPACE - li_width), snap(pad[2] + LI_SPACE + li_width)
+            step = snap(pad[3] + LI_SPACE)
+            strap(cell, "li1", before, first[1], before + li_width, step + li_width)
+            strap(cell, "li1", after - li_width, first[1], after, step + li_width)
+            strap(cell, "li1", before, step, after, step + li_width)
+            edges += [before + li_width, after - li_width]
+        edges.append(last[2])
+        for left, right in zip(edges[::2], edges[1::2]):
+            strap(cell, "li1", left, first[1], right, first[3])
+    for slot, row in spares:
+        spare = units[slot, row]
+        gate = spare["g"]
+        strap(cell, "met1", spare["s"][0], gate[1], spare["d"][2], gate[3])
+        for column in (spare["s"], spare["d"]):
+            reach(cell, column, centre_y(gate))
+
+    # VG risers over the two cell slots nearest the centre
+    half = max(slot for slot in range(count // 2)
+               if slots[slot][0] == "T" and slots[count - 1 - slot][0] == "T")
+    for slot in (half, count - 1 - half):
+        x = centre_x(units[slot, outer]["g"])
+        riser(cell, "met1", x, targets["vg"], centre_y(units[slot, outer]["g"]))
+        landings["vg"].append(x)
+
+    # VREF side, one rail a slot down to the channel
+    for slot in range(count):
+        rows_on_rail = [row for row in range(rows) if on_vref or line_of[slot, row] is not None]
+        columns = [units[slot, row][vref_side] for row in rows_on_rail]
+        strap(cell, "met1", columns[0][0], targets["vref"], columns[0][2], max(box[3] for box in columns))
+        landings["vref"].append(centre_x(columns[0]))
+        if on_vref:
+            via(cell, landings["vref"][-1], strips[0], cut="mcon")
+
+    # group side of the cells, one rail a slot up to a bridge under the switch
+    y_bridge = snap(y_switch - BANK_BRIDGE_DROP)
+    y_bus = snap(y_switch + switch_w / 2)
+    switch_x = {}
+    for line in dict.fromkeys(value for kind, value in slots if kind == "T"):
+        columns = [units[slot, 0][group_side] for slot, (kind, value) in enumerate(slots)
+                   if (kind, value) == ("T", line)]
+        for column in columns:
+            strap(cell, "met1", column[0], column[1], column[2], y_bridge + STRIP / 2)
+        strap(cell, "met1", columns[0][0], y_bridge - STRIP / 2, columns[-1][2], y_bridge + STRIP / 2)
+        switch_x[line] = snap(centre_x(columns[0]) - SOURCE_COLUMN)
+
+    # binary units, each on a met2 track out to its group's riser beyond the end taps
+    binary = [line for line, size in trim_banks.groups() if size != trim_banks.CELL_SIZE]
+    switch_pitch = unit_pitch(switch_l)
+    first_switch = snap(tap_right + TAP_HEIGHT / 1000 + BANK_TAP_GAP)
+    risers = {}
+    for index, line in enumerate(binary):
+        switch_x[line] = snap(first_switch + index * switch_pitch)
+        risers[line] = snap(switch_x[line] + SOURCE_COLUMN)
+    lowest = {}
+    for row in range(rows):
+        members = [slot for slot, (kind, _) in enumerate(slots)
+                   if kind == "B" and line_of[slot, row] is not None]
+        assert BANK_TRACK + len(members) * BANK_TRACK_STEP <= row_pitch
+        for index, slot in enumerate(members):
+            y = snap(y_of(row) + BANK_TRACK + index * BANK_TRACK_STEP)
+            line = line_of[slot, row]
+            track(cell, [column_via(cell, units[slot, row][group_side], y), risers[line]], y)
+            via(cell, risers[line], y)
+            lowest[line] = min(lowest.get(line, y), y)
+    for line in binary:
+        riser(cell, "met1", risers[line], lowest[line], y_bridge)
+
+    # switches, gates out to the edge on met2
+    edge = snap(y_switch + BANK_POCKET_TOP + (DNWELL_INSIDE + DNWELL_OUTSIDE) / 1000)
+    far = []
+    for line, _ in trim_banks.groups():
+        switch = mos(cell, switch_x[line], y_switch, switch_w, switch_l, MODEL_FLAVOURS[switch_model])
+        reach(cell, switch["s"], y_bridge)
+        far.append(column_via(cell, switch["d"], y_bus))
+        x, y = centre(switch["g"])
+        via(cell, x, y)
+        riser(cell, "met2", x, y, edge)
+        label(cell, "met2", x, edge - PAD, line + suffix)
+
+    # far side of the switches
+    # NF leaves the follower bank on its own riser beside the left tap, and the
+    # sink bank's VSS joins its taps, which reach the channel.
+    if on_vref:
+        x = snap(tap_left - BANK_TAP_GAP)
+        far.append(x)
+        via(cell, x, y_bus)
+        riser(cell, "met1", x, targets["far"], y_bus)
+        landings["far"].append(x)
+    else:
+        far += [column_via(cell, rail, y_bus) for rail in taps]
+        far += [column_via(cell, units[place][group_side], y_bus) for place in spares]
+    track(cell, far, y_bus)
+
+    pocket = (tap_left - POCKET_MARGIN, 0,
+              snap(switch_x[binary[-1]] + 2 * SOURCE_LENGTH / 1000 + switch_l + POCKET_MARGIN),
+              snap(y_switch + BANK_POCKET_TOP))
+    extent = (min(pocket[0], min(far) - PAD - POCKET_MARGIN), pocket[2])
+    return cell, pocket, extent, landings
+
+
+def land(cell, xs, y, placed):
+    """Vias at xs onto the track at y, each joined on met1 to a via too close to stand apart."""
+    for x in sorted(xs):
+        near = [other for other in placed if abs(other - x) < 2 * PAD + 0.14]
+        if near:
+            strap(cell, "met1", min(x, near[0]) - PAD, y - PAD, max(x, near[0]) + PAD, y + PAD)
+        else:
+            via(cell, x, y)
+            placed.append(x)
+
+
 def ref_output():
     layout = new_layout("ref_output")
     cell = layout.top_cell()
     inset = DNWELL_INSIDE / 1000
     outside = DNWELL_OUTSIDE / 1000
-    pair_span = 2 * SOURCE_LENGTH / 1000 + PAIR_L
-    cascode_span = 2 * SOURCE_LENGTH / 1000 + MFK_L
 
-    # x plan
-    po_x = 0.8
+    # banks, each in its own frame, placed about the row's centre
+    follower = trim_bank(layout, "follower", trim_banks.FOLLOWER_UNIT, FOLLOWER_ROWS, True,
+                         {"vref": CHANNEL_VREF - FOLLOWER_BASE, "vg": CHANNEL_VG - FOLLOWER_BASE,
+                          "far": CHANNEL_NF - FOLLOWER_BASE}, "")
+    sink = trim_bank(layout, "sink", trim_banks.SINK_UNIT, SINK_ROWS, False,
+                     {"vref": SINK_BASE - CHANNEL_VREF, "vg": SINK_BASE - CHANNEL_VG,
+                      "body": SINK_BASE}, "N")
+
+    # heights, from the deep n-well's bottom
+    vss_y = snap(inset + sink[1][3] - SINK_BASE)
+    vg_y = vss_y + CHANNEL_VG
+    row_y = vss_y + CHANNEL_ROW
+    vref_y = vss_y + CHANNEL_VREF
+    nf_y = vss_y + CHANNEL_NF
+    vdda_y = vss_y + CHANNEL_VDDA
+    follower_y = vss_y + FOLLOWER_BASE
+    sink_y = vss_y + SINK_BASE
+    well_top = snap(follower_y + follower[1][3] + inset)
+    pocket_low = vss_y - POCKET_BELOW
+    pocket_high = row_y + max(w for w, _ in PAIR_UNITS.values()) + POCKET_ABOVE
+    arm_bottom = pocket_low - inset
+    well_edge = NWELL_ENCLOSURE / 1000
+    po_y = snap(arm_bottom - DNWELL_CLEARANCE - well_edge - 0.485 - PO_W)
+
+    # x plan, with VG and VDDA rising from the PO leg just left of the arm
+    well_x0 = snap(2 * RISER_SPACE + PAD + outside + 0.5)
+    vg_riser = well_x0 - outside - 2 * RISER_SPACE
+    vdda_riser = well_x0 - outside - RISER_SPACE
+    po_x = well_x0 + 0.5
     po_units = [("dummy", PO_L)] + [("po", PO_L)] * PO_UNITS + [("dummy", PO_L)]
     po_units += [("poc", POC_L)] * POC_FINGERS
     po_end = po_x + sum(unit_pitch(length) for _, length in po_units) - GAP
-    well_x0 = snap(po_end + NWELL_ENCLOSURE / 1000 + DNWELL_CLEARANCE)
+    left_half = THRESHOLD_ROW[:THRESHOLD_ROW.index("TRIM")]
+    right_half = THRESHOLD_ROW[THRESHOLD_ROW.index("TRIM") + 1:]
     pockets = []
     x = well_x0 + inset
-    for span in [cascode_span] + [pair_span] * len(THRESHOLD_ROW):
+    for span in [2 * SOURCE_LENGTH / 1000 + MFK_L] + [2 * SOURCE_LENGTH / 1000 + PAIR_UNITS[kind][1]
+                                                      for kind in left_half]:
         width = span + 2 * POCKET_MARGIN
-        pockets.append((snap(x), snap(x + width)))
+        pockets.append((snap(x), pocket_low, snap(x + width), pocket_high))
         x += width + POCKET_STRIP
-    well_x1 = snap(pockets[-1][1] + inset)
-    clamp_x = snap(well_x1 + outside + RING_CLEARANCE)
-    clamp_end = clamp_x + len(OUTPUT_CLAMPS) * unit_pitch(CLAMP_UNIT[1]) - GAP
+    middle = snap(x - min(follower[2][0], sink[2][0]))
+    bank_pockets = [(snap(middle + pocket[0]), snap(base + sign * pocket[1]),
+                     snap(middle + pocket[2]), snap(base + sign * pocket[3]))
+                    for pocket, base, sign in ((follower[1], follower_y, 1), (sink[1], sink_y, -1))]
+    bank_pockets = [(left, min(low, high), right, max(low, high)) for left, low, right, high in bank_pockets]
+    assert po_end + well_edge + DNWELL_CLEARANCE <= min(pocket[0] for pocket in bank_pockets) - inset
+    x = middle + max(follower[2][1], sink[2][1]) + POCKET_STRIP
+    for kind in right_half:
+        width = 2 * SOURCE_LENGTH / 1000 + PAIR_UNITS[kind][1] + 2 * POCKET_MARGIN
+        pockets.append((snap(x), pocket_low, snap(x + width), pocket_high))
+        x += width + POCKET_STRIP
+    well_x1 = snap(pockets[-1][2] + inset)
 
-    # deep n-well on VREF, ring rails tied down both sides
+    # banks into the cell, the sink bank mirrored below the channel
+    cell.insert(db.CellInstArray(follower[0].cell_index(), db.Trans(nm(middle), nm(follower_y))))
+    cell.insert(db.CellInstArray(sink[0].cell_index(), db.Trans(db.Trans.M0, nm(middle), nm(sink_y))))
+    cell.flatten(True)
+
+    # deep n-well on VREF, its ring tapped down both sides
     # Every pocket couples to the deep n-well through its junction, so the n-well
     # goes to VREF and never to VDDA, to keep the supply off VREF.
-    pockets, rings = threshold_well(cell, well_x0, 0, well_x1, WELL_TOP, pockets)
-    risers = [strap(cell, "met1", x, rings[1][1], x + 0.3, rings[0][3])
-              for x in (well_x0 + 0.15, well_x1 - 0.45)]
-    vref_x = [centre_x(box) for box in risers]
-    for x in vref_x:
-        via(cell, x, VREF_Y)
+    # The deep n-well is as tall as the banks only where they are, since its
+    # junction to the substrate loads VREF with 0.12 fF/um2.
+    column = (min(pocket[0] for pocket in bank_pockets) - inset, 0,
+              max(pocket[2] for pocket in bank_pockets) + inset, well_top)
+    arm = (well_x0, pocket_low - inset, well_x1, pocket_high + inset)
+    rings = threshold_well(cell, column, arm, pockets + bank_pockets)
+    vref_x = [column_via(cell, rail, vref_y) for rail in rings]
+    vg_x, nf_x, vss_x = [], [], []
+    for xs, y, kinds in ((vref_x, vref_y, ["vref"]), (vg_x, vg_y, ["vg"]), (nf_x, nf_y, ["far"]),
+                         (vss_x, vss_y, ["body"])):
+        land(cell, [middle + x for bank in (follower, sink) for kind in kinds for x in bank[3][kind]],
+             y, xs)
 
     # pocket taps
-    taps = [tap_strip(cell, left + 0.2, right - 0.2, WELL_TAP_Y, "p") for left, _, right, _ in pockets]
-    vss_x = []
+    taps = [tap_strip(cell, left + 0.2, right - 0.2, vss_y, "p") for left, _, right, _ in pockets]
 
     # MFK in the first pocket, on VSS
     # Its drain junction sits at VDDA, so on a VREF pocket it coupled every supply edge into VREF.
-    cascode = mos(cell, pockets[0][0] + POCKET_MARGIN, ROW_Y, MFK_W, MFK_L, MFK_FLAVOUR)
+    cascode = mos(cell, pockets[0][0] + POCKET_MARGIN, row_y, MFK_W, MFK_L, MFK_FLAVOUR)
     vss_x.append(centre_x(taps[0]))
-    via(cell, vss_x[-1], WELL_TAP_Y)
-    nf_x = [column_via(cell, cascode["s"], NF_Y)]
-    vdda_x = [column_via(cell, cascode["d"], VDDA_Y)]
+    via(cell, vss_x[-1], vss_y)
+    nf_x.append(column_via(cell, cascode["s"], nf_y))
+    vdda_x = [column_via(cell, cascode["d"], vdda_y)]
 
-    # threshold row
-    vg_x = []
+    # threshold row, gate contacts down in the channel
     flavours = iter(MF_FLAVOURS)
-    for kind, pocket in zip(THRESHOLD_ROW, pockets[1:]):
+    for kind, pocket in zip(left_half + right_half, pockets[1:]):
+        w, l = PAIR_UNITS[kind]
         x = pocket[0] + POCKET_MARGIN
         on_vref = kind in VREF_POCKETS
-        if kind not in ("MF", "MD", "MS"):
-            unit = dummy(cell, x, ROW_Y, PAIR_W, PAIR_L, "nfet_lvt" if on_vref else "nfet", WELL_TAP_Y)
+        if kind == "D":
+            unit = dummy(cell, x, row_y + w, w, l, "nfet_lvt", vss_y, flip=True)
         else:
             flavour = next(flavours) if kind == "MF" else "nfet"
-            unit = mos(cell, x, ROW_Y, PAIR_W, PAIR_L, flavour)
-            reach(cell, unit["s"], WELL_TAP_Y)
+            unit = mos(cell, x, row_y + w, w, l, flavour, flip=True, gate="stub")
+            reach(cell, unit["s"], vss_y)
             vg_x.append(centre_x(unit["g"]))
-            via(cell, vg_x[-1], GATE_Y)
+            via(cell, vg_x[-1], vg_y)
         if on_vref:
-            vref_x.append(column_via(cell, unit["s"], VREF_Y))
+            vref_x.append(column_via(cell, unit["s"], vref_y))
         else:
             vss_x.append(centre_x(unit["s"]))
-            via(cell, vss_x[-1], WELL_TAP_Y)
+            via(cell, vss_x[-1], vss_y)
         if kind == "MD":
             gate, drain = unit["g"], unit["d"]
-            strap(cell, "met1", drain[0], drain[1], drain[2], gate[3])
+            reach(cell, drain, centre_y(gate))
             strap(cell, "met1", gate[0], gate[1], drain[2], gate[3])
         elif kind == "MS":
-            vref_x.append(column_via(cell, unit["d"], VREF_Y))
+            vref_x.append(column_via(cell, unit["d"], vref_y))
         elif kind == "MF":
-            nf_x.append(column_via(cell, unit["d"], NF_Y))
+            nf_x.append(column_via(cell, unit["d"], nf_y))
 
-    # clamps, each pair in series from its net to VSS
-    # The row sits so that the VREF track crosses the middle of the clamps' drains.
-    clamp_y = VREF_Y - CLAMP_UNIT[0] / 2
-    tap_strip(cell, clamp_x - 0.3, clamp_end, WELL_TAP_Y, "p")
+    # clamps under the right arm, each pair in series from its net to VSS
+    # Their tap hangs from the last VSS pocket's tap, and VREF and VG rise just right of the arm.
+    drop = centre_x(taps[max(index for index, kind in enumerate(["MFK"] + left_half + right_half)
+                             if kind in ("MD", "MS"))])
+    clamp_x = snap(drop + 1.0)
+    clamp_end = clamp_x + len(OUTPUT_CLAMPS) * unit_pitch(CLAMP_UNIT[1]) - GAP
+    assert clamp_end < well_x1
+    clamp_y = snap(arm_bottom - outside - 2.5)
+    clamp_tap_y = snap(clamp_y - 0.91)
+    tap_strip(cell, drop - 0.3, clamp_end, clamp_tap_y, "p")
+    riser(cell, "met1", drop, clamp_tap_y, vss_y)
     clamp = {}
     for index, name in enumerate(OUTPUT_CLAMPS):
         clamp[name] = mos(cell, clamp_x + index * unit_pitch(CLAMP_UNIT[1]), clamp_y, *CLAMP_UNIT)
     for pair in ("KH", "KR", "KG"):
         low, high = clamp[pair + "2"], clamp[pair + "1"]
-        reach(cell, low["s"], WELL_TAP_Y)
+        reach(cell, low["s"], clamp_tap_y)
         strap(cell, "met1", low["d"][0], low["d"][1], high["s"][2], low["d"][3])
     hold_bar = bar(cell, clamp["KH2"], clamp["KH1"])
     sleep_bar = bar(cell, clamp["KR2"], clamp["KG1"])
-    for name in ("KH1", "KR1"):
-        vref_x.append(column_via(cell, clamp[name]["d"], VREF_Y))
-    vg_x.append(column_via(cell, clamp["KG1"]["d"], GATE_Y))
-    vss_x.append(centre_x(clamp["KH2"]["s"]))
-    via(cell, vss_x[-1], WELL_TAP_Y)
+    vref_riser = well_x1 + outside + RISER_SPACE
+    vg_riser_right = well_x1 + outside + 2 * RISER_SPACE
+    for xs, y, x, top in (([column_via(cell, clamp[name]["d"], clamp_y + CLAMP_UNIT[0] / 2)
+                            for name in ("KH1", "KR1")], clamp_y + CLAMP_UNIT[0] / 2, vref_riser, vref_y),
+                          ([column_via(cell, clamp["KG1"]["d"], clamp_y - 0.3)], clamp_y - 0.3,
+                           vg_riser_right, vg_y)):
+        track(cell, xs + [x], y)
+        via(cell, x, y)
+        riser(cell, "met1", x, y, top)
+        via(cell, x, top)
+    vref_x.append(vref_riser)
+    vg_x.append(vg_riser_right)
 
-    # PO mirror leg and its cascode
+    # PO mirror leg and its cascode, in the corner under the left arm
     # The strip starts 0.3 before the first dummy, so that its met1 reaches the dummy's source column.
     po_start = po_x - 0.3
-    po_rail = tap_strip(cell, po_start, po_end, centre_y(rings[1]), "n")
+    po_rail = tap_strip(cell, po_start, po_end, po_y - PO_TAP_DROP, "n")
     po, poc, po_dummies = [], [], []
     x = po_x
     for kind, length in po_units:
         if kind == "dummy":
-            po_dummies.append(dummy(cell, x, PO_Y, PO_W, length, "pfet", centre_y(po_rail)))
+            po_dummies.append(dummy(cell, x, po_y, PO_W, length, "pfet", centre_y(po_rail)))
         elif kind == "po":
-            po.append(mos(cell, x, PO_Y, PO_W, length, "pfet"))
+            po.append(mos(cell, x, po_y, PO_W, length, "pfet"))
             reach(cell, po[-1]["s"], centre_y(po_rail))
         else:
-            poc.append(mos(cell, x, PO_Y, POC_W, length, "pfet"))
+            poc.append(mos(cell, x, po_y, POC_W, length, "pfet"))
         x += unit_pitch(length)
-    well_edge = NWELL_ENCLOSURE / 1000
     strap(cell, "nwell", po_start - well_edge, po_rail[1] - 0.26, po_end + well_edge,
-          PO_Y + PO_W + 0.485 + well_edge)
+          po_y + PO_W + 0.485 + well_edge)
     np_bar = bar(cell, po[0], po[-1])
     vpc_bar = bar(cell, poc[0], poc[-1])
-    npo_x = [column_via(cell, box, NPO_Y) for box in [unit["d"] for unit in po] + [unit["s"] for unit in poc]]
-    vg_x += [column_via(cell, unit["d"], GATE_Y) for unit in poc]
-    vdda_x.append(column_via(cell, po_dummies[-1]["s"], VDDA_Y))
+    npo_y = po_y + PO_NPO
+    npo_x = [column_via(cell, box, npo_y) for box in [unit["d"] for unit in po] + [unit["s"] for unit in poc]]
 
-    # substrate tap between the PO n-well and the ring
-    gap_rail = tap_strip(cell, po_end + well_edge + 0.5, well_x0 - outside - 0.5, WELL_TAP_Y, "p")
-    vss_x.append(centre_x(gap_rail))
-    via(cell, vss_x[-1], WELL_TAP_Y)
+    # VG and VDDA up to the channel
+    jog_y = po_y + PO_VG
+    track(cell, [column_via(cell, unit["d"], jog_y) for unit in poc] + [vg_riser], jog_y)
+    via(cell, vg_riser, jog_y)
+    riser(cell, "met1", vg_riser, jog_y, vg_y)
+    via(cell, vg_riser, vg_y)
+    vg_x.append(vg_riser)
+    strap(cell, "met1", vdda_riser - STRIP / 2, po_rail[1], po_rail[0], po_rail[3])
+    riser(cell, "met1", vdda_riser, centre_y(po_rail), vdda_y)
+    via(cell, vdda_riser, vdda_y)
+    vdda_x.append(vdda_riser)
 
-    # tracks
-    track(cell, vss_x, WELL_TAP_Y)
-    vref = track(cell, vref_x, VREF_Y)
-    nf = track(cell, nf_x, NF_Y)
-    vg = track(cell, vg_x, GATE_Y)
-    track(cell, vdda_x, VDDA_Y)
-    npo = track(cell, npo_x, NPO_Y)
+    # substrate tap under the arm, tied down from MFK's pocket tap
+    substrate_y = arm_bottom - outside - SUBSTRATE_TAP_DROP
+    substrate = tap_strip(cell, pockets[0][0], pockets[2][2], substrate_y, "p")
+    riser(cell, "met1", centre_x(taps[0]), substrate_y, vss_y)
+
+    # channel tracks
+    track(cell, vss_x, vss_y)
+    vref = track(cell, vref_x, vref_y)
+    nf = track(cell, nf_x, nf_y)
+    vg = track(cell, vg_x, vg_y)
+    track(cell, vdda_x, vdda_y)
+    npo = track(cell, npo_x, npo_y)
 
     # ports and probed nets
     label(cell, "met1", po_rail[0] + 0.3, centre_y(po_rail), "VDDA")
-    label(cell, "met1", centre_x(gap_rail), WELL_TAP_Y, "VSS")
+    label(cell, "met1", centre_x(substrate), substrate_y, "VSS")
     label(cell, "met1", *centre(sleep_bar), "SLEEP")
     label(cell, "met1", *centre(hold_bar), "VREF_HOLD")
     label(cell, "met1", *centre(np_bar), "NP")
     label(cell, "met1", *centre(vpc_bar), "VPC")
     label(cell, "met1", cascode["g"][0] + 0.1, centre_y(cascode["g"]), "NB")
-    label(cell, "met2", vref[0] + 0.2, VREF_Y, "VREF")
-    label(cell, "met2", npo[0] + 0.2, NPO_Y, "NPO")
-    label(cell, "met2", vg[0] + 0.2, GATE_Y, "VG")
-    label(cell, "met2", nf[0] + 0.2, NF_Y, "NF")
+    label(cell, "met2", vref[0] + 0.2, vref_y, "VREF")
+    label(cell, "met2", npo[0] + 0.2, npo_y, "NPO")
+    label(cell, "met2", vg[0] + 0.2, vg_y, "VG")
+    label(cell, "met2", nf[0] + 0.2, nf_y, "NF")
     return layout
 
 
