@@ -951,14 +951,9 @@ def ref_output():
     well_edge = NWELL_ENCLOSURE / 1000
     po_y = snap(arm_bottom - DNWELL_CLEARANCE - well_edge - 0.485 - PO_W)
 
-    # x plan, with VG and VDDA rising from the PO leg just left of the arm
-    well_x0 = snap(2 * RISER_SPACE + PAD + outside + 0.5)
-    vg_riser = well_x0 - outside - 2 * RISER_SPACE
+    # x plan, with VDDA rising from the PO leg just left of the arm
+    well_x0 = snap(RISER_SPACE + PAD + outside + 0.3)
     vdda_riser = well_x0 - outside - RISER_SPACE
-    po_x = well_x0 + 0.5
-    po_units = [("dummy", PO_L)] + [("po", PO_L)] * PO_UNITS + [("dummy", PO_L)]
-    po_units += [("poc", POC_L)] * POC_FINGERS
-    po_end = po_x + sum(unit_pitch(length) for _, length in po_units) - GAP
     left_half = THRESHOLD_ROW[:THRESHOLD_ROW.index("TRIM")]
     right_half = THRESHOLD_ROW[THRESHOLD_ROW.index("TRIM") + 1:]
     pockets = []
@@ -973,6 +968,15 @@ def ref_output():
                      snap(middle + pocket[2]), snap(base + sign * pocket[3]))
                     for pocket, base, sign in ((follower[1], follower_y, 1), (sink[1], sink_y, -1))]
     bank_pockets = [(left, min(low, high), right, max(low, high)) for left, low, right, high in bank_pockets]
+    # PO leg left of the n-well strip after the first dummy, where VG rises to the channel
+    # VG then stays clear of the PO leg's n-well and VDDA columns.
+    vg_riser = snap((pockets[1][2] + pockets[2][0]) / 2)
+    po_units = [("dummy", PO_L)] + [("po", PO_L)] * PO_UNITS + [("dummy", PO_L)]
+    po_units += [("poc", POC_L)] * POC_FINGERS
+    po_width = sum(unit_pitch(length) for _, length in po_units) - GAP
+    po_x = snap(vg_riser - RISER_SPACE - po_width)
+    po_end = po_x + po_width
+    assert po_x - 0.3 - well_edge > vdda_riser + PAD
     assert po_end + well_edge + DNWELL_CLEARANCE <= min(pocket[0] for pocket in bank_pockets) - inset
     x = middle + max(follower[2][1], sink[2][1]) + POCKET_STRIP
     for kind in right_half:
@@ -1110,7 +1114,7 @@ def ref_output():
 
     # substrate tap under the arm, tied down from MFK's pocket tap
     substrate_y = arm_bottom - outside - SUBSTRATE_TAP_DROP
-    substrate = tap_strip(cell, pockets[0][0], pockets[2][2], substrate_y, "p")
+    substrate = tap_strip(cell, pockets[0][0], pockets[1][2] - RISER_SPACE, substrate_y, "p")
     riser(cell, "met1", centre_x(taps[0]), substrate_y, vss_y)
 
     # channel tracks
