@@ -103,8 +103,8 @@ CHANNEL_ROW = CHANNEL_VG + 0.32
 CHANNEL_VREF = CHANNEL_ROW + 0.3
 CHANNEL_NF = CHANNEL_ROW + 0.76
 CHANNEL_VDDA = CHANNEL_ROW + 2.0
-FOLLOWER_BASE = CHANNEL_NF + 0.3
-SINK_BASE = -0.3
+FOLLOWER_EDGE = CHANNEL_NF + 0.3        # the bank pockets' edges on the channel side
+SINK_EDGE = -0.3
 POCKET_BELOW = 0.6
 POCKET_ABOVE = 0.5
 PO_TAP_DROP = 0.585
@@ -120,6 +120,9 @@ POCKET_STRIP = 0.9
 DNWELL_CLEARANCE = 4.6
 RISER_SPACE = 0.6
 SUBSTRATE_TAP_DROP = 1.4
+CLAMP_DROP = 2.5
+CLAMP_TAP_DROP = 0.91
+CLAMP_VG_DROP = 0.3
 
 # trim bank spacings, in um
 # A row's gate contacts, then poly spacing and the next row's end cap.
@@ -432,6 +435,13 @@ def column_via(cell, column, y):
     return x
 
 
+def climb(cell, x, y0, y1):
+    """A met1 riser at x from the met2 track at y0 to the one at y1, with a via at each end."""
+    via(cell, x, y0)
+    riser(cell, "met1", x, y0, y1)
+    via(cell, x, y1)
+
+
 def track(cell, xs, y, name=None):
     """Horizontal met2 strap at y through via centres xs, labelled when named."""
     box = strap(cell, "met2", min(xs) - PAD, y - PAD, max(xs) + PAD, y + PAD)
@@ -671,7 +681,7 @@ def ref_current():
 def bank_plan(rows):
     """Slots of a bank row and the places of its binary units.
 
-    A thermometer cell fills whole columns of rows units. Cells go from the
+    A thermometer cell fills whole columns, rows units each. Cells go from the
     centre outwards, alternately left and right, with the binary columns beside
     the centre one. Returns the slots, each ("T", line) or ("B", column), and
     {(column, row): line} for the binary units, None for a spare place.
@@ -929,21 +939,21 @@ def ref_output():
 
     # banks, each in its own frame, placed about the row's centre
     follower = trim_bank(layout, "follower", trim_banks.FOLLOWER_UNIT, FOLLOWER_ROWS, True,
-                         {"vref": CHANNEL_VREF - FOLLOWER_BASE, "vg": CHANNEL_VG - FOLLOWER_BASE,
-                          "far": CHANNEL_NF - FOLLOWER_BASE}, "")
+                         {"vref": CHANNEL_VREF - FOLLOWER_EDGE, "vg": CHANNEL_VG - FOLLOWER_EDGE,
+                          "far": CHANNEL_NF - FOLLOWER_EDGE}, "")
     sink = trim_bank(layout, "sink", trim_banks.SINK_UNIT, SINK_ROWS, False,
-                     {"vref": SINK_BASE - CHANNEL_VREF, "vg": SINK_BASE - CHANNEL_VG,
-                      "body": SINK_BASE}, "N")
+                     {"vref": SINK_EDGE - CHANNEL_VREF, "vg": SINK_EDGE - CHANNEL_VG,
+                      "body": SINK_EDGE}, "N")
 
     # heights, from the deep n-well's bottom
-    vss_y = snap(inset + sink[1][3] - SINK_BASE)
+    vss_y = snap(inset + sink[1][3] - SINK_EDGE)
     vg_y = vss_y + CHANNEL_VG
     row_y = vss_y + CHANNEL_ROW
     vref_y = vss_y + CHANNEL_VREF
     nf_y = vss_y + CHANNEL_NF
     vdda_y = vss_y + CHANNEL_VDDA
-    follower_y = vss_y + FOLLOWER_BASE
-    sink_y = vss_y + SINK_BASE
+    follower_y = vss_y + FOLLOWER_EDGE
+    sink_y = vss_y + SINK_EDGE
     well_top = snap(follower_y + follower[1][3] + inset)
     pocket_low = vss_y - POCKET_BELOW
     pocket_high = row_y + max(w for w, _ in PAIR_UNITS.values()) + POCKET_ABOVE
@@ -964,10 +974,17 @@ def ref_output():
         pockets.append((snap(x), pocket_low, snap(x + width), pocket_high))
         x += width + POCKET_STRIP
     middle = snap(x - min(follower[2][0], sink[2][0]))
-    bank_pockets = [(snap(middle + pocket[0]), snap(base + sign * pocket[1]),
-                     snap(middle + pocket[2]), snap(base + sign * pocket[3]))
-                    for pocket, base, sign in ((follower[1], follower_y, 1), (sink[1], sink_y, -1))]
-    bank_pockets = [(left, min(low, high), right, max(low, high)) for left, low, right, high in bank_pockets]
+    bank_pockets = []
+    for (left, low, right, high), base, sign in ((follower[1], follower_y, 1), (sink[1], sink_y, -1)):
+        low, high = sorted((snap(base + sign * low), snap(base + sign * high)))
+        bank_pockets.append((snap(middle + left), low, snap(middle + right), high))
+    x = middle + max(follower[2][1], sink[2][1]) + POCKET_STRIP
+    for kind in right_half:
+        width = 2 * SOURCE_LENGTH / 1000 + PAIR_UNITS[kind][1] + 2 * POCKET_MARGIN
+        pockets.append((snap(x), pocket_low, snap(x + width), pocket_high))
+        x += width + POCKET_STRIP
+    well_x1 = snap(pockets[-1][2] + inset)
+
     # PO leg left of the n-well strip after the first dummy, where VG rises to the channel
     # VG then stays clear of the PO leg's n-well and VDDA columns.
     vg_riser = snap((pockets[1][2] + pockets[2][0]) / 2)
@@ -978,12 +995,6 @@ def ref_output():
     po_end = po_x + po_width
     assert po_x - 0.3 - well_edge > vdda_riser + PAD
     assert po_end + well_edge + DNWELL_CLEARANCE <= min(pocket[0] for pocket in bank_pockets) - inset
-    x = middle + max(follower[2][1], sink[2][1]) + POCKET_STRIP
-    for kind in right_half:
-        width = 2 * SOURCE_LENGTH / 1000 + PAIR_UNITS[kind][1] + 2 * POCKET_MARGIN
-        pockets.append((snap(x), pocket_low, snap(x + width), pocket_high))
-        x += width + POCKET_STRIP
-    well_x1 = snap(pockets[-1][2] + inset)
 
     # banks into the cell, the sink bank mirrored below the channel
     cell.insert(db.CellInstArray(follower[0].cell_index(), db.Trans(nm(middle), nm(follower_y))))
@@ -1052,8 +1063,8 @@ def ref_output():
     clamp_x = snap(drop + 1.0)
     clamp_end = clamp_x + len(OUTPUT_CLAMPS) * unit_pitch(CLAMP_UNIT[1]) - GAP
     assert clamp_end < well_x1
-    clamp_y = snap(arm_bottom - outside - 2.5)
-    clamp_tap_y = snap(clamp_y - 0.91)
+    clamp_y = snap(arm_bottom - outside - CLAMP_DROP)
+    clamp_tap_y = snap(clamp_y - CLAMP_TAP_DROP)
     tap_strip(cell, drop - 0.3, clamp_end, clamp_tap_y, "p")
     riser(cell, "met1", drop, clamp_tap_y, vss_y)
     clamp = {}
@@ -1065,18 +1076,15 @@ def ref_output():
         strap(cell, "met1", low["d"][0], low["d"][1], high["s"][2], low["d"][3])
     hold_bar = bar(cell, clamp["KH2"], clamp["KH1"])
     sleep_bar = bar(cell, clamp["KR2"], clamp["KG1"])
-    vref_riser = well_x1 + outside + RISER_SPACE
-    vg_riser_right = well_x1 + outside + 2 * RISER_SPACE
-    for xs, y, x, top in (([column_via(cell, clamp[name]["d"], clamp_y + CLAMP_UNIT[0] / 2)
-                            for name in ("KH1", "KR1")], clamp_y + CLAMP_UNIT[0] / 2, vref_riser, vref_y),
-                          ([column_via(cell, clamp["KG1"]["d"], clamp_y - 0.3)], clamp_y - 0.3,
-                           vg_riser_right, vg_y)):
-        track(cell, xs + [x], y)
-        via(cell, x, y)
-        riser(cell, "met1", x, y, top)
-        via(cell, x, top)
-    vref_x.append(vref_riser)
-    vg_x.append(vg_riser_right)
+    vref_x.append(well_x1 + outside + RISER_SPACE)
+    drain_y = clamp_y + CLAMP_UNIT[0] / 2
+    track(cell, [column_via(cell, clamp[name]["d"], drain_y) for name in ("KH1", "KR1")] + [vref_x[-1]],
+          drain_y)
+    climb(cell, vref_x[-1], drain_y, vref_y)
+    vg_x.append(well_x1 + outside + 2 * RISER_SPACE)
+    drop_y = clamp_y - CLAMP_VG_DROP
+    track(cell, [column_via(cell, clamp["KG1"]["d"], drop_y), vg_x[-1]], drop_y)
+    climb(cell, vg_x[-1], drop_y, vg_y)
 
     # PO mirror leg and its cascode, in the corner under the left arm
     # The strip starts 0.3 before the first dummy, so that its met1 reaches the dummy's source column.
@@ -1103,9 +1111,7 @@ def ref_output():
     # VG and VDDA up to the channel
     jog_y = po_y + PO_VG
     track(cell, [column_via(cell, unit["d"], jog_y) for unit in poc] + [vg_riser], jog_y)
-    via(cell, vg_riser, jog_y)
-    riser(cell, "met1", vg_riser, jog_y, vg_y)
-    via(cell, vg_riser, vg_y)
+    climb(cell, vg_riser, jog_y, vg_y)
     vg_x.append(vg_riser)
     strap(cell, "met1", vdda_riser - STRIP / 2, po_rail[1], po_rail[0], po_rail[3])
     riser(cell, "met1", vdda_riser, centre_y(po_rail), vdda_y)
