@@ -13,9 +13,7 @@ xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * thermal voltage at the run's temperature
 bvt vt 0 v = 8.617333e-5*(temper + 273.15)
 
-* live operating point, as in tc
-.nodeset v(x1.xstartup.sn)=0 v(x1.xstartup.sd)={vdd} v(x1.vref_hold)=0
-.option itl1=500 itl2=500
+.include live_op.inc
 
 .control
 set num_threads=1
@@ -29,7 +27,9 @@ meas dc vref_max max v(vref)
 meas dc vref_min min v(vref)
 meas dc vref_mean avg v(vref)
 let ls_pct_per_v = 100*(vref_max - vref_min)/(vref_mean*0.5)
-echo "ls_pct_per_v = $&ls_pct_per_v"
+if vref_min > 0.05
+  echo "ls_pct_per_v = $&ls_pct_per_v"
+end
 
 * saturation margins at 1.3 V, VDS minus 4 Vt, in mV
 * min(a, b) is written as (a + b - abs(a - b))/2
@@ -50,7 +50,9 @@ let m3 = vdda - npo
 let m12 = (m1 + m2 - abs(m1 - m2))/2
 let mirror = (m12 + m3 - abs(m12 - m3))/2
 let sat_mirror_mv = 1000*(mirror - vt4)
-echo "sat_mirror_mv = $&sat_mirror_mv"
+if vref_min > 0.05
+  echo "sat_mirror_mv = $&sat_mirror_mv"
+end
 
 * pfet cascodes, M2's cascode and MF's cascode
 let c1 = npb - v(x1.ng)[0]
@@ -63,7 +65,9 @@ let c34 = (c3 + c4 - abs(c3 - c4))/2
 let c14 = (c12 + c34 - abs(c12 - c34))/2
 let cascode = (c14 + c5 - abs(c14 - c5))/2
 let sat_cascode_mv = 1000*(cascode - vt4)
-echo "sat_cascode_mv = $&sat_cascode_mv"
+if vref_min > 0.05
+  echo "sat_cascode_mv = $&sat_cascode_mv"
+end
 
 * M2, MS, MF and the cascode bias sink
 let s1 = nd2 - nr
@@ -74,7 +78,9 @@ let s12 = (s1 + s2 - abs(s1 - s2))/2
 let s34 = (s3 + s4 - abs(s3 - s4))/2
 let sink = (s12 + s34 - abs(s12 - s34))/2
 let sat_sink_mv = 1000*(sink - vt4)
-echo "sat_sink_mv = $&sat_sink_mv"
+if vref_min > 0.05
+  echo "sat_sink_mv = $&sat_sink_mv"
+end
 .endc
 
 .end

@@ -15,11 +15,7 @@ ren ven en 1k
 x1 vdd 0 en vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* The loop has a dead state at zero current, and ngspice falls back to a
-* transient operating point without notice, so the solve is started from the
-* running state and given more iterations.
-.nodeset v(x1.xstartup.sn)=0 v(x1.xstartup.sd)={vdd} v(x1.vref_hold)=0
-.option itl1=500 itl2=500
+.include live_op.inc
 
 .control
 set num_threads=1
@@ -29,11 +25,13 @@ op
 let vref_op = v(vref)
 echo "vref_v = $&vref_op"
 
-ac dec 10 1 1meg
-let psrr = -db(v(vref) / v(vsup))
-wrdata psrr.txt psrr
-meas ac psrr_db find psrr at=100
-meas ac psrr_1khz_db find psrr at=1e3
-meas ac psrr_10khz_db find psrr at=1e4
+if vref_op > 0.05
+  ac dec 10 1 1meg
+  let psrr = -db(v(vref) / v(vsup))
+  wrdata psrr.txt psrr
+  meas ac psrr_db find psrr at=100
+  meas ac psrr_1khz_db find psrr at=1e3
+  meas ac psrr_10khz_db find psrr at=1e4
+end
 .endc
 .end

@@ -19,11 +19,7 @@ vdrain drain 0 0.1
 xvsvt drain gate 0 0 sky130_fd_pr__nfet_01v8 W=1.4 L=10 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1
 xvlvt drain gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=1.4 L=10 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1
 
-* live operating point
-* The loop also has a dead state, and a failed operating point would leave
-* the sweep wherever it stopped, so the sense node starts low.
-.nodeset v(x1.xstartup.sn)=0 v(x1.xstartup.sd)={vdd} v(x1.vref_hold)=0
-.option itl1=500 itl2=500
+.include live_op.inc
 
 .control
 set num_threads=1
@@ -42,7 +38,9 @@ meas dc vref_max max v(vref)
 meas dc vref_min min v(vref)
 meas dc vref_mean avg v(vref)
 let tc_ppm = 1e6*(vref_max - vref_min)/(vref_mean*70)
-echo "tc_ppm = $&tc_ppm"
+if vref_min > 0.05
+  echo "tc_ppm = $&tc_ppm"
+end
 .endc
 
 .end

@@ -13,9 +13,7 @@ ren ven en 1k
 x1 vdd 0 en vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 itest 0 vref dc 0 ac 1
 
-* live operating point, as in psrr
-.nodeset v(x1.xstartup.sn)=0 v(x1.xstartup.sd)={vdd} v(x1.vref_hold)=0
-.option itl1=500 itl2=500
+.include live_op.inc
 
 .control
 set num_threads=1
@@ -25,10 +23,12 @@ op
 let vref_op = v(vref)
 echo "vref_v = $&vref_op"
 
-ac dec 10 1 1meg
-let zmag = mag(v(vref))
-meas ac zout_ohm find zmag at=100
-let zout_kohm = zout_ohm/1000
-echo "zout_kohm = $&zout_kohm"
+if vref_op > 0.05
+  ac dec 10 1 1meg
+  let zmag = mag(v(vref))
+  meas ac zout_ohm find zmag at=100
+  let zout_kohm = zout_ohm/1000
+  echo "zout_kohm = $&zout_kohm"
+end
 .endc
 .end
