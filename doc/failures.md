@@ -113,3 +113,9 @@ Fix: both trim benches set reltol to 1e-6 and vntol to 1 nV. The sweep then fall
 The first ref_trim ran on VDDA with no clamps. When EN fell, VDDA collapsed under the decoder while TRIM6 stayed high, and every line whose input was low was left floating between two devices that were both off. The current bench, which sleeps the macro at 1 ms, then spent more than five minutes on the first 20 us of sleep, against 27 s for the whole awake part, and a copy of its deck with the decoder on VDD ran in 27 s.
 
 Fix: SLEEP clamps each of the 22 lines to VSS through an nfet, as every other internal node of the macro is held while asleep. The current bench now runs in about 90 s at typical, and the sleep current stays at 0.009 nA at 70 C.
+
+## The operating-point benches took minutes on the larger core
+
+With the trim banks, ref_output has about 350 devices in place of 40. The tc, line, psrr and zout benches started their operating point with only the start-up sense node set low, and gmin stepping then took up to 341 s for one tc run, so a whole `signoff run` went past 30 minutes before reaching the trim bench.
+
+Fix: one include, `benches/live_op.inc`, starts every node of the loop near the running state with the sense node high, and each bench prints its figures only when VREF is above 50 mV, so a dead loop still fails its row. A tc run at slow_cold now takes 53 s. The mismatch bench, which ran a 300 us transient for each sample, now takes the same operating point, about 2 s a sample.
