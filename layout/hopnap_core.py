@@ -5,7 +5,8 @@ above the diffusion and met1 columns on source and drain. Units are placed in
 rows and tied with straight li1, met1 and met2 straps. Each block is a flat
 cell of its own, written to build/gds/CELL.gds. The trim banks of ref_output
 take their units, switches and groups from tools/trim_banks.py, which also
-types them into the schematic.
+types them into the schematic. A line of MIM capacitors over ref_output
+decouples VREF to VSS.
 """
 
 import os
@@ -64,6 +65,7 @@ LAYERS = {
     "poly": (66, 20), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 
@@ -138,6 +140,27 @@ BANK_TRACK = 0.3
 BANK_TRACK_STEP = 0.6
 LI_SPACE = 0.17
 SOURCE_COLUMN = (SOURCE_LENGTH - GATE_SPACE - CUT / 2) / 1000
+
+# VREF decoupling, MIM capacitors in a line over the banks and the row, in um
+# The bottom plate (met3) is on VSS and runs on as one sheet under the whole line,
+# so the routes below see VSS and never VREF's top plate.
+MIM_UNITS = 4
+MIM_SIDE = 35
+MIM_GAP = 4.0
+MIM_VIA_PITCH = 5.0
+PLATE_MARGIN = 0.5
+
+# MIM rules, in nm
+# Magic wants 1.34 um from capm to any met3 but its own plate (capm.11), where the
+# kit's deck asks 1.2 um from the plate. The hole around the VREF island clears the
+# 0.4 um that large met3 needs.
+PLATE_ENCLOSURE = 140
+TOP_VIA_INSET = 140
+MIM_CLEARANCE = 1340
+HOLE_MARGIN = 500
+UPPER_VIA = 200
+VIA2_ENCLOSURE = (85, 60)
+UPPER_ENCLOSURE = 90
 
 # half a via pad, and the width of a met1 riser, in um
 PAD = 0.16
@@ -920,6 +943,72 @@ def trim_bank(layout, name, unit, rows, on_vref, targets, suffix):
     return cell, pocket, extent, landings
 
 
+# VREF decoupling
+
+def decoupling(cell, x, y, vss_track, vref_track):
+    """MIM capacitors in a line centred on (x, y), top plates on VREF and bottom plates on VSS.
+
+    The bottom plate is one met3 sheet, tied down to the VSS track in the outer
+    gaps. VREF comes up from its track through a met3 island, in a hole of the
+    sheet in the middle gap, to a met4 sheet over the top plates. Tracks are um boxes.
+    """
+    side, gap = nm(MIM_SIDE), nm(MIM_GAP)
+    left = nm(x) - (MIM_UNITS * side + (MIM_UNITS - 1) * gap) // 2
+    left -= left % GRID
+    bottom = nm(y) - side // 2
+    bottom -= bottom % GRID
+    plates = [db.Box(left + index * (side + gap), bottom, left + index * (side + gap) + side, bottom + side)
+              for index in range(MIM_UNITS)]
+
+    # top plates, via3 on a square grid, and the met4 sheet over them
+    pitch = nm(MIM_VIA_PITCH)
+    count = (side - 2 * TOP_VIA_INSET - UPPER_VIA) // pitch + 1
+    offset = (side - (count - 1) * pitch - UPPER_VIA) // 2
+    offset -= offset % GRID
+    assert offset >= TOP_VIA_INSET
+    for plate in plates:
+        rect(cell, "capm", plate)
+        for column in range(count):
+            for row in range(count):
+                corner = db.Point(plate.left + offset + column * pitch, plate.bottom + offset + row * pitch)
+                rect(cell, "via3", db.Box(corner, corner + db.Vector(UPPER_VIA, UPPER_VIA)))
+    line = db.Box(plates[0].left, bottom, plates[-1].right, bottom + side)
+    rect(cell, "met4", line)
+
+    def cut(name, centre):
+        return rect(cell, name, db.Box(centre, centre).enlarged(UPPER_VIA // 2, UPPER_VIA // 2))
+
+    def via2(centre):
+        rect(cell, "met2", cut("via2", centre).enlarged(*VIA2_ENCLOSURE))
+
+    # VREF island, via2 from the track beside via3 to the sheet
+    gaps = [(before.right + after.left) // 2 for before, after in zip(plates, plates[1:])]
+    island_x = gaps[len(gaps) // 2]
+    island_x -= island_x % GRID
+    vref_y = nm(centre_y(vref_track))
+    assert nm(vref_track[0]) < island_x < nm(vref_track[2]) and bottom < vref_y < bottom + side
+    via2(db.Point(island_x - UPPER_VIA, vref_y))
+    cut("via3", db.Point(island_x + UPPER_VIA, vref_y))
+    island = db.Box(island_x - 3 * UPPER_VIA // 2, vref_y - UPPER_VIA // 2,
+                    island_x + 3 * UPPER_VIA // 2, vref_y + UPPER_VIA // 2).enlarged(UPPER_ENCLOSURE, UPPER_ENCLOSURE)
+    rect(cell, "met3", island)
+    hole = island.enlarged(HOLE_MARGIN, HOLE_MARGIN)
+    assert all(island.left - plate.right >= MIM_CLEARANCE or plate.left - island.right >= MIM_CLEARANCE
+               for plate in plates)
+    assert all(hole.left - plate.right >= PLATE_ENCLOSURE or plate.left - hole.right >= PLATE_ENCLOSURE
+               for plate in plates)
+
+    # bottom plate sheet, tied to VSS in the other gaps
+    sheet = db.Region(line.enlarged(nm(PLATE_MARGIN), nm(PLATE_MARGIN))) - db.Region(hole)
+    cell.shapes(layer(cell, "met3")).insert(sheet)
+    vss_y = nm(centre_y(vss_track))
+    for tie in gaps:
+        if tie != gaps[len(gaps) // 2]:
+            tie -= tie % GRID
+            assert nm(vss_track[0]) < tie < nm(vss_track[2])
+            via2(db.Point(tie, vss_y))
+
+
 def land(cell, xs, y, placed):
     """Vias at xs onto the track at y, each joined on met1 to a via too close to stand apart."""
     for x in sorted(xs):
@@ -1124,12 +1213,15 @@ def ref_output():
     riser(cell, "met1", centre_x(taps[0]), substrate_y, vss_y)
 
     # channel tracks
-    track(cell, vss_x, vss_y)
+    vss = track(cell, vss_x, vss_y)
     vref = track(cell, vref_x, vref_y)
     nf = track(cell, nf_x, nf_y)
     vg = track(cell, vg_x, vg_y)
     track(cell, vdda_x, vdda_y)
     npo = track(cell, npo_x, npo_y)
+
+    # VREF decoupling over the banks and the row
+    decoupling(cell, middle, well_top / 2, vss, vref)
 
     # ports and probed nets
     label(cell, "met1", po_rail[0] + 0.3, centre_y(po_rail), "VDDA")
