@@ -25,6 +25,10 @@ rrst rst_src rst_n 1k
 * ready timer
 .include ready_timer.inc
 
+* Gear, because with trapezoidal steps ngspice went back 0.5 ns behind the timer's
+* clock after EN's falling edge at slow_cold, and the Icarus bridge stopped the run.
+.option method=gear
+
 .control
 set num_threads=1
 save v(vref) v(en) v(ready)

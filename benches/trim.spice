@@ -8,17 +8,17 @@
 .param dsvt={skew}
 .param dlvt={-skew}
 
-* production test supply and EN, whatever the corner
-vsup vsup 0 1.55
+* supply and EN, at the production test's 1.55 V and 27 C, which the rows set
+vsup vsup 0 {vdd}
 rsup vsup vdd 10
-ven en_src 0 1.55
+ven en_src 0 {vdd}
 ren en_src en 1k
 
 x1 vdd 0 en vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * TRIM through the register's volatile override
-vtrim6 ntrim6 0 1.55
+vtrim6 ntrim6 0 {vdd}
 vtrim5 ntrim5 0 0
 vtrim4 ntrim4 0 0
 vtrim3 ntrim3 0 0
@@ -37,8 +37,8 @@ rtrim0 ntrim0 trim0 1k
 * Every measurement is an operating point. Starting from the running loop, with the
 * start-up sense node high, each one takes well under a second; a dead loop is caught
 * below by its VREF.
-.nodeset v(x1.xstartup.sn)=1.55 v(x1.xstartup.sd)=1.55 v(x1.vref_hold)=0 v(vref)=0.14
-.nodeset v(x1.nb)=0.72 v(x1.ng)=0.47 v(x1.np)=0.8 v(x1.vpc)=0.65 v(x1.vdda)=1.55
+.nodeset v(x1.xstartup.sn)={vdd} v(x1.xstartup.sd)={vdd} v(x1.vref_hold)=0 v(vref)=0.14
+.nodeset v(x1.nb)=0.72 v(x1.ng)=0.47 v(x1.np)=0.8 v(x1.vpc)=0.65 v(x1.vdda)={vdd}
 .nodeset v(x1.xoutput.vg)=0.37 v(x1.xoutput.nf)=0.35 v(x1.xoutput.npo)=1.28
 .option itl1=500 itl2=500
 * A step is 0.6 mV, so the default 0.1% tolerance on VREF would be a fifth of one.
@@ -47,13 +47,12 @@ rtrim0 ntrim0 trim0 1k
 .control
 set num_threads=1
 save v(vref)
-set temp=27
 
 * state of the search, kept in the const plot so that every operating point sees it
 setplot const
-let target = 0.14274
-let step = 0.000628
-let top = 1.55
+let target = 0.14092
+let step = 0.000606
+let top = @vsup[dc]
 let code = 64
 let phase = 0
 let best_code = 64

@@ -49,7 +49,7 @@ MF_FLAVOURS = ["nfet_lvt"] * MF_UNITS
 MFK_FLAVOUR = "nfet_lvt"
 
 # ref_output unit sizes, (W, L) in um, the end dummies as MF
-PAIR_UNITS = {"MD": (4.5, 4), "MS": (2.5, 4), "MF": (8, 4), "D": (8, 4)}
+PAIR_UNITS = {"MD": (4.5, 4), "MS": (2.8, 4), "MF": (8, 4), "D": (8, 4)}
 MFK_W, MFK_L = 4, 1
 PO_W, PO_L = 10, 1
 POC_W, POC_L = 10 / POC_FINGERS, 0.25

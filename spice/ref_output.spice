@@ -24,10 +24,10 @@ XMD1 VG   VG VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=4 ad=1.305 as=1.305 pd=9.58
 XMD2 VG   VG VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1
 XMD3 VG   VG VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1
 XMD4 VG   VG VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1
-XMS1 VREF VG VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1
-XMS2 VREF VG VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1
-XMS3 VREF VG VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1
-XMS4 VREF VG VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1
+XMS1 VREF VG VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1
+XMS2 VREF VG VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1
+XMS3 VREF VG VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1
+XMS4 VREF VG VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1
 
 * fixed part of MF, lvt follower, four units
 * With the follower bank at the mid code, MF sets the PTAT term that cancels the
