@@ -94,13 +94,13 @@ The errors between dies are threshold offsets, which move VREF with no change of
 2. An offset through the bodies. Switching every MF pocket from VREF to VSS moved VREF by -22.6 mV with a step TC of +154 ppm/C, every MS pocket from VSS to VREF by -24.0 mV (-441 ppm/C), and MD's and MS's together by -26.5 mV (-114 ppm/C), at each of tt, ss and ff. These are threshold-like, but the pockets have only VREF and VSS to go to. A trim of 127 codes built from them alone covered -15.1 to +22.0% (34 mV), against the -27 to +27% that the skew cases need.
 3. Forward-biased narrow sink units. An nfet_01v8 of W = 0.5 um, L = 20 um beside MS in a pocket on VREF gave a step TC of -228, -425 and -92 ppm/C at tt, ss and ff. In a bank, though, the units themselves make up most of the sink at the low codes, so the contrast with MS fades, and the trimmed skew dies came out at 289 and 499 ppm/C at tt.
 
-Result: the trim as built uses steps of one kind on each side of the loop (lvt units beside MF, svt units beside MS), which are PTAT. On the trim bench the dies of the skew cases, trimmed by about 20%, come out at 440 to 670 ppm/C and 1.8 to 3.0% over 0 to 70 C at typical, against the project's 250 ppm/C and 1%. Dies without skew stay within 67 ppm/C and 0.45%. Both rows stay open in `signoff/pending` with these figures.
+Result: the trim as built uses steps of one kind on each side of the loop (lvt units beside MF, svt units beside MS), which are PTAT. On the trim bench the dice of both skew cases, trimmed by 16 to 26%, come out at 321 to 764 ppm/C and 1.4 to 3.5% over 0 to 70 C at the three corners, against the project's 250 ppm/C and 1%. Both rows stay open in `signoff/pending` with these figures.
 
 ## Seven bits at 0.35% cannot cover the skew cases
 
-The trim bench trims the dies of both skew cases at every corner, with 30 mismatch samples each, so its range must cover their worst sum: about 24% from the skews, 2% from the corners at 27 C and 1 to 2% from mismatch, about 27% each way. With 127 steps that is a nominal step of 0.43% at least. A trim sized to the plan's -22 to +22% in steps of 0.353% (exploration deck, as above) left the skew dies of slow and fast process 3 to 5% short of the target, out of codes.
+The trim bench trims the dice of both skew cases at every corner, with 30 mismatch samples each, so its range must cover their worst sum. At the mid code those dice sit between -25.8% (slow_cold) and +24.9% (fast_hot) of the target, so the range must reach about -26 to +26% at every corner, 52% in all. A trim sized to the plan's -22 to +22% (exploration deck, 0.353% steps at typical) would leave every die beyond 22% out of codes, and at seven bits a step of 0.35% spans only 44%.
 
-Fix: the range is -27.3 to +28.6% at typical, in nominal steps of 0.44%, and no sample is out of codes. The step row of 0.35% stays open in `signoff/pending`, since a smaller step would put dice out of codes. Half a step is then 0.22%, so the 0.25% row at 27 C is met with little to spare.
+Fix: the range is -26.2 to +26.2% at slow_cold and wider at the other corners, in nominal steps of 0.41 to 0.45%, and no die of the 180 is out of codes. The step row of 0.35% stays open in `signoff/pending`. Half a step is then 0.21 to 0.23%, and near the ends of the range, where the steps are up to 1.3 times the nominal, 0.26%, so the 0.25% row at 27 C is missed by 5 of the 180 dice (0.275% at worst). A first sizing with a weaker fixed MS gave 0.252% on the 90 dice of the typical corner, with its largest step at the top of the range.
 
 ## The code sweep's steps were off by a fifth of a step
 
@@ -119,3 +119,9 @@ Fix: SLEEP clamps each of the 22 lines to VSS through an nfet, as every other in
 With the trim banks, ref_output has about 350 devices in place of 40. The tc, line, psrr and zout benches started their operating point with only the start-up sense node set low, and gmin stepping then took up to 341 s for one tc run, so a whole `signoff run` went past 30 minutes before reaching the trim bench.
 
 Fix: one include, `benches/live_op.inc`, starts every node of the loop near the running state with the sense node high, and each bench prints its figures only when VREF is above 50 mV, so a dead loop still fails its row. A tc run at slow_cold now takes 53 s. The mismatch bench, which ran a 300 us transient for each sample, now takes the same operating point, about 2 s a sample.
+
+## The trim banks coupled VG into VREF on a supply step
+
+With the banks in place, the supply bench's step from 1.8 to 1.3 V moved VREF by 0.66% at typical on the schematic, against 0.27% for the same macro without the banks and the project's limit of 0.5%. During the 10 us edge VREF fell steadily while MF's current did not dip at all, so the charge came through a capacitance: every follower unit has its gate on VG and its source and pocket on VREF, and in weak inversion the gate-to-pocket capacitance of some 1200 um2 of gate is about 2.4 pF. VG's dip of 2 mV, against the 5 pF load, then moves VREF by 0.7 mV. A bench copy without the banks but with 2.4 pF from VG to VREF gave 0.74%, and the same copy with 2.4 pF from VG to VSS 0.25%. Holding the follower units' gates at a fixed voltage in a copy gave 0.18%. Wider sink units, smaller follower units and 10 pF more on VG each moved the figure by less than a fifth.
+
+Fix: ref_output carries 10 pF of its own on VREF, four MIM capacitors over the banks with their met3 plates on VSS under VREF's plates. The supply bench now gives 0.44 to 0.46% on the extracted core, and the wake time grows to about 200 us at typical.
