@@ -112,9 +112,10 @@ def mismatch(spec, out):
 def trim_sweep(spec, out):
     fig, axes = figure("TRIM code", "VREF (mV)")
     for corner in CORNERS:
-        log = spec / "trim_sweep" / f"{corner}_sample_1" / "run.log"
-        if not log.is_file():
-            raise SystemExit(f"datasheet_plots: {log} is missing; run signoff run first")
+        logs = sorted((spec / "trim_sweep").glob(f"{corner}_*sample_1/run.log"))
+        if len(logs) != 1:
+            raise SystemExit(f"datasheet_plots: no single sweep of sample 1 at {corner}; run signoff run first")
+        log = logs[0]
         points = [(float(code), 1e3 * float(vref)) for code, vref in SWEEP.findall(log.read_text())]
         if len(points) != 128:
             raise SystemExit(f"datasheet_plots: {log} holds {len(points)} codes, not 128")
@@ -124,18 +125,22 @@ def trim_sweep(spec, out):
 
 def trim_errors(spec, out):
     fig, axes = figure("Trimmed error at 0 C (%)", "Trimmed error at 70 C (%)")
+    colours = {-13: "tab:blue", 0: "tab:green", 13: "tab:red"}
+    points = {}
     for corner in CORNERS:
         for log in sorted((spec / "trim").glob(f"{corner}_skew_*_sample_*/run.log")):
             text = log.read_text()
-            skew = SKEW.search(str(log.parent.name) + "_")
+            skew = SKEW.search(log.parent.name + "_")
             values = [re.search(TRIM_FIGURE.format(name), text, re.M)
                       for name in ("trim_error_0c_pct", "trim_error_70c_pct")]
             if not skew or not all(values):
                 raise SystemExit(f"datasheet_plots: {log} lacks its skew or trimmed errors")
-            axes.scatter(float(values[0][1]), float(values[1][1]), s=6,
-                         color={-13: "tab:blue", 0: "tab:green", 13: "tab:red"}[round(float(skew[1]))])
-    for skew, colour in (("-13", "tab:blue"), ("0", "tab:green"), ("+13", "tab:red")):
-        axes.scatter([], [], s=6, color=colour, label=f"skew {skew} mV")
+            points.setdefault(round(float(skew[1])), []).append((float(values[0][1]), float(values[1][1])))
+    if not points:
+        raise SystemExit("datasheet_plots: no trim runs; run signoff run first")
+    for skew, pairs in sorted(points.items()):
+        axes.scatter([x for x, _ in pairs], [y for _, y in pairs], s=6, color=colours[skew],
+                     label=f"dsvt {skew:+d} mV, dlvt {-skew:+d} mV, {len(pairs)} dice")
     save(fig, axes, out, "trim_errors.png")
 
 
