@@ -110,7 +110,7 @@ A status of "met" or "missed" names a row that the last whole ``signoff run`` ju
      - high
      - MF sits in isolated p-well on VREF inside a deep n-well (now one pocket a unit, finding 22), which removes MF's body effect and raises VREF to 128 to 135 mV. MF's units went from W = 2 um to 1.4 um to put the TC null back (see the design failures).
      - saturation_margin_sink and its two companions at every corner, at 0, 27 and 70 C.
-     - met (19.1 mV at slow_cold, 70 C; the crossings, 10.1 to 17.0 mV at 70 C in doc/crossings.md, were run on the core before the trim)
+     - met (19.1 mV at slow_cold, 70 C; 17.6 to 26.5 mV at the crossings at 70 C, in doc/crossings.md)
    * - 17
      - Extracted devices are renumbered, so a bench of ref_current alone can't read M1's drain current.
      - medium
