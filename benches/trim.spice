@@ -77,8 +77,9 @@ let vb5 = 0
 let vb6 = 0
 
 * datasheet target and nominal step above, in V
-* search: phase 0 measures the mid code, 1 the computed code, 2 steps by one
-while phase < 3
+* search: phase 0 measures the mid code, 1 the computed code, 2 steps by one,
+* and 4 reads back the code found, as burnt
+while phase < 5
   let b0 = code - 2*floor(code/2)
   let b1 = floor(code/2) - 2*floor(code/4)
   let b2 = floor(code/4) - 2*floor(code/8)
@@ -102,12 +103,18 @@ while phase < 3
   alter vtrim6 dc = $&vb6
   op
   let measured = v(vref)
-  let searched = searched + 1
+  if phase < 4
+    let searched = searched + 1
+  end
   if measured < 0.05
     let dead = 1
-    let phase = 3
+    let phase = 5
   end
   let error = measured - target
+  if phase = 4
+    let trimmed = measured
+    let phase = 5
+  end
   if phase = 2
     if abs(error) < abs(best_error)
       let best_code = code
@@ -150,33 +157,13 @@ while phase < 3
     end
     let phase = 1
   end
+  if phase = 3
+    let code = best_code
+    let phase = 4
+  end
 end
 
 * the code found, burnt and read back
-let code = best_code
-let b0 = code - 2*floor(code/2)
-let b1 = floor(code/2) - 2*floor(code/4)
-let b2 = floor(code/4) - 2*floor(code/8)
-let b3 = floor(code/8) - 2*floor(code/16)
-let b4 = floor(code/16) - 2*floor(code/32)
-let b5 = floor(code/32) - 2*floor(code/64)
-let b6 = floor(code/64) - 2*floor(code/128)
-let vb0 = top*b0
-let vb1 = top*b1
-let vb2 = top*b2
-let vb3 = top*b3
-let vb4 = top*b4
-let vb5 = top*b5
-let vb6 = top*b6
-alter vtrim0 dc = $&vb0
-alter vtrim1 dc = $&vb1
-alter vtrim2 dc = $&vb2
-alter vtrim3 dc = $&vb3
-alter vtrim4 dc = $&vb4
-alter vtrim5 dc = $&vb5
-alter vtrim6 dc = $&vb6
-op
-let trimmed = v(vref)
 let trim_error_27 = trimmed - target
 
 * out of codes: the search stopped at an end code that still lies more than half
