@@ -12,7 +12,7 @@ ren en_src en 1k
 x1 vdd 0 en vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* live operating point, as in tc
+* live operating point, started with the start-up's sense node low
 .nodeset v(x1.xstartup.sn)=0 v(x1.xstartup.sd)={vdd} v(x1.vref_hold)=0
 .option itl1=500 itl2=500
 

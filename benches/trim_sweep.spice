@@ -12,30 +12,11 @@ ren en_src en 1k
 x1 vdd 0 en vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 hopnap
 xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* TRIM through the register's volatile override
-vtrim6 ntrim6 0 {vdd}
-vtrim5 ntrim5 0 0
-vtrim4 ntrim4 0 0
-vtrim3 ntrim3 0 0
-vtrim2 ntrim2 0 0
-vtrim1 ntrim1 0 0
-vtrim0 ntrim0 0 0
-rtrim6 ntrim6 trim6 1k
-rtrim5 ntrim5 trim5 1k
-rtrim4 ntrim4 trim4 1k
-rtrim3 ntrim3 trim3 1k
-rtrim2 ntrim2 trim2 1k
-rtrim1 ntrim1 trim1 1k
-rtrim0 ntrim0 trim0 1k
+* TRIM through the register's volatile override, from the mid code
+.include trim_mid.inc
 
-* live operating point
-* Every measurement is an operating point. Starting from the running loop, with the
-* start-up sense node high, each one takes well under a second; a dead loop is caught
-* below by its VREF.
-.nodeset v(x1.xstartup.sn)={vdd} v(x1.xstartup.sd)={vdd} v(x1.vref_hold)=0 v(vref)=0.14
-.nodeset v(x1.nb)=0.72 v(x1.ng)=0.47 v(x1.np)=0.8 v(x1.vpc)=0.65 v(x1.vdda)={vdd}
-.nodeset v(x1.xoutput.vg)=0.37 v(x1.xoutput.nf)=0.35 v(x1.xoutput.npo)=1.28
-.option itl1=500 itl2=500
+.include live_op.inc
+
 * A step is 0.6 mV, so the default 0.1% tolerance on VREF would be a fifth of one.
 .option reltol=1e-6 vntol=1e-9
 
