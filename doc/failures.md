@@ -125,3 +125,15 @@ Fix: one include, `benches/live_op.inc`, starts every node of the loop near the 
 With the banks in place, the supply bench's step from 1.8 to 1.3 V moved VREF by 0.66% at typical on the schematic, against 0.27% for the same macro without the banks and the project's limit of 0.5%. During the 10 us edge VREF fell steadily while MF's current did not dip at all, so the charge came through a capacitance: every follower unit has its gate on VG and its source and pocket on VREF, and in weak inversion the gate-to-pocket capacitance of some 1200 um2 of gate is about 2.4 pF. VG's dip of 2 mV, against the 5 pF load, then moves VREF by 0.7 mV. A bench copy without the banks but with 2.4 pF from VG to VREF gave 0.74%, and the same copy with 2.4 pF from VG to VSS 0.25%. Holding the follower units' gates at a fixed voltage in a copy gave 0.18%. Wider sink units, smaller follower units and 10 pF more on VG each moved the figure by less than a fifth.
 
 Fix: ref_output carries 10 pF of its own on VREF, four MIM capacitors over the banks with their met3 plates on VSS under VREF's plates. The supply bench now gives 0.44 to 0.46% on the extracted core, and the wake time grows to about 200 us at typical.
+
+## The rewake bench stopped at slow_cold with a time reversal
+
+On the core with the trim, the rewake run at slow_cold ended with "time reversal in Icarus Shim VPI" 0.5 ns after EN's falling edge at 625 us: after the bridge had passed the edge to the timer, ngspice rejected a step and went back in time, which the Icarus bridge refuses. The row then had no figure at that corner. Copies of the run deck with Gear integration, or with the EN bridge's delay cut to 1 ps, both ran through and gave the same margin of 226.6 us, while a smaller maximum step did not help.
+
+Fix: the rewake bench uses Gear, as the current bench already does, and leaves the timer's bridges as they are.
+
+## Half of MF's fixed units no longer failed the TC row
+
+The planted fault of MF with half its units removed two of MF's four units. With the trim, the follower bank carries more of MF's strength at the mid code than the fixed units (about 11 against 8 in W/L), so two fixed units out of four cut MF by only about a fifth, and the tc bench gave 95 to 185 ppm/C, under the limit of 250 at every corner, so the fault would catch nothing.
+
+Fix: the fault now builds MF at half its size, two of the four fixed units and the follower bank's unit at L = 14 um in place of 7 um, in the schematic and the layout alike. The tc bench gives 582 to 710 ppm/C, and the fault entry catches it.
