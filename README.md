@@ -24,7 +24,7 @@ The core, ref_current and ref_output, is drawn by `layout/hopnap_core.py` and is
 
 ![Drawn core: ref_current above, ref_output below](doc/layout.png)
 
-The table below is `build/signoff/hopnap/spec/table.md` from `make signoff` on commit de2b4f2, the circuit that CI signs off. Every figure of the macro is simulated with ref_current and ref_output extracted from their layout (capacitance only, from `signoff extract`) and with ref_power, ref_startup and ref_trim from their hand-written schematics, at the corners typical (tt, 1.55 V, 27 C), slow_cold (ss, 1.3 V, 0 C) and fast_hot (ff, 1.8 V, 70 C), with TRIM at the mid code except on the trim rows. The sign-off command marks such a row "met on the schematic", because three of the five blocks are not drawn. The model's row compares the model with the extracted core, and the timer's rows come from its Icarus benches and the stock OpenROAD flow. The rows after the stretch rows are the project's own. The skew rows repeat wake and tc at every combination of plus and minus 13 mV on the kit's independent threshold shifts of the two nfet flavours (dsvt and dlvt), which the corners leave at zero. The trim rows run the production procedure at 27 C and 1.55 V on 30 fixed-seed mismatch samples of each skew case, (dsvt, dlvt) = (+13, -13) and (-13, +13) mV, at each corner, and sweep every code on two samples a corner.
+The table below is `build/signoff/hopnap/spec/table.md` from the CI run (`.ci/run` in a fresh clone) on commit e90573e, the circuit that CI signs off. The datasheet's figures come from `make signoff` on commit de2b4f2, the same circuit, whose table differs from this one only in the least trimmed error at 27 C (0.00025949%), where the trim bench has since started from the shared operating point. Every figure of the macro is simulated with ref_current and ref_output extracted from their layout (capacitance only, from `signoff extract`) and with ref_power, ref_startup and ref_trim from their hand-written schematics, at the corners typical (tt, 1.55 V, 27 C), slow_cold (ss, 1.3 V, 0 C) and fast_hot (ff, 1.8 V, 70 C), with TRIM at the mid code except on the trim rows. The sign-off command marks such a row "met on the schematic", because three of the five blocks are not drawn. The model's row compares the model with the extracted core, and the timer's rows come from its Icarus benches and the stock OpenROAD flow. The rows after the stretch rows are the project's own. The skew rows repeat wake and tc at every combination of plus and minus 13 mV on the kit's independent threshold shifts of the two nfet flavours (dsvt and dlvt), which the corners leave at zero. The trim rows run the production procedure at 27 C and 1.55 V on 30 fixed-seed mismatch samples of each skew case, (dsvt, dlvt) = (+13, -13) and (-13, +13) mV, at each corner, and sweep every code on two samples a corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The table below is `build/signoff/hopnap/spec/table.md` from `make signoff` on c
 | Worst VDS minus 4 Vt of the pfet and nfet cascodes, 1.3 V | at least 0 | 162.59 | mV | fast_hot temp=70 | 162.59 | 207.2 | met on the schematic |
 | Worst VDS minus 4 Vt of the nfet sinks (M2, MS, MF and the bias sink), 1.3 V | at least 0 | 19.069 | mV | slow_cold temp=70 | 19.069 | 49.302 | met on the schematic |
 | Output impedance of VREF at 100 Hz, without the load capacitor | at most 5000 | 2002.3 | kOhm | slow_cold | 1503 | 2002.3 | met on the schematic |
-| Trimmed VREF against the target at 27 C, worst die | at most 0.25 | 0.27527 | % | typical skew=-13 temp=27 vdd=1.55 sample 13 | 0.00025949 | 0.27527 | missed on the schematic |
+| Trimmed VREF against the target at 27 C, worst die | at most 0.25 | 0.27527 | % | typical skew=-13 temp=27 vdd=1.55 sample 13 | 0.00025898 | 0.27527 | missed on the schematic |
 | Trimmed VREF against the target over 0 to 70 C, worst die | at most 1 | 3.5363 | % | fast_hot skew=13 temp=27 vdd=1.55 sample 5 | 1.3936 | 3.5363 | missed on the schematic |
 | TC after trim by box method, 0 to 70 C, worst die | at most 250 | 764.19 | ppm/C | fast_hot skew=13 temp=27 vdd=1.55 sample 5 | 321 | 764.19 | missed on the schematic |
 | Dice that the search leaves at an end code more than half a step from the target | at most 0 | 0 |  | typical skew=-13 temp=27 vdd=1.55 sample 1 | 0 | 0 | met on the schematic |
