@@ -37,7 +37,7 @@ While EN is low the header between VDD and VDDA is off, and clamps hold every in
 
 When EN rises, VDDA comes up and the start-up kick injects 50 to 300 nA into the loop until the sensing leg sees I0 flow. VREF is held low by its hold clamp for a further 20 us after the loop has settled, and then rises from below to its final value. MF charges the 5 pF load and the macro's own 10 pF on VREF, and the trim banks add some 5 pF of gate capacitance on VG, so the wake bench measures 160 to 307 us from EN's rise to VREF within 0.5% of its settled value, with an overshoot of at most 0.017%. Just before the release, 24 to 35 us after EN, VREF sits at 0.37 to 0.72 mV, and in the first 10 us after EN it stays under 1.2 mV at typical, 0.8 mV at slow_cold and 2.1 mV at fast_hot. VREF must therefore not be used before READY.
 
-The timer clears while EN or RST_N is low, even between clock edges. Once both are high it synchronises EN in two flip-flops and counts CLK32K edges. READY rises no earlier than CYCLES periods after EN and at most one period later in simulation. A real synchroniser can take one more period where EN's edge meets the clock's. With the default of 17, READY comes 227 to 374 us after VREF has settled.
+The timer clears while EN or RST_N is low, even between clock edges. Once both are high it synchronises EN in two flip-flops and counts CLK32K edges. READY rises no earlier than CYCLES periods after EN and at most one period later in simulation. A real synchroniser can take one more period where EN's edge meets the clock's. At the mid code, with the default of 17, READY comes 227 to 374 us after VREF has settled. The wake is slower towards code 127. At slow_cold, with codes of 116 and above, READY at the default count rose before VREF was within 0.5% on some mismatch samples.
 
 On a supply ramp with EN tied to VDD, the macro starts by itself. VREF is within 0.5% of its final value 160 to 307 us after the end of a 1 us ramp, and at most 125 us after the end of a 1 ms ramp (slow_cold; at the other corners by the ramp's end).
 
@@ -117,7 +117,7 @@ VREF is the difference of two thresholds, so what moves it between dies is mostl
 | fast_hot | +13, -13 | 172.9 | 49.1 | 165.7 | 368.7 |
 | fast_hot | -13, +13 | 114.0 | 37.1 | 155.7 | 378.7 |
 
-At typical the two skews move VREF by +29.4 and -29.5 mV, about 1.13 mV for each mV of the flavours' difference, while the TC stays within 24 to 104 ppm/C over every skew and corner, because these are offsets of the thresholds and not of their drift. With 6 mV of sigma on each flavour, VREF's sigma between dies is about 9.6 mV, or 6.8% of VREF, and mismatch within a die adds 1.1% (30 samples a corner), so the untrimmed spread is about 7% sigma and 21% at three sigma, with up to 2% more where the corners' own shift adds to it. The macro still starts, settles within 335 us and times READY at least 200 us after VREF at every skew and corner. The trim below removes this spread at 27 C.
+At typical the two skews move VREF by +29.4 and -29.5 mV, about 1.13 mV for each mV of the flavours' difference, while the TC stays within 24 to 104 ppm/C over every skew and corner, because these are offsets of the thresholds and not of their drift. With 6 mV of sigma on each flavour, VREF's sigma between dies is about 9.6 mV, or 6.8% of VREF, and mismatch within a die adds 1.1% (30 samples a corner), so the untrimmed spread is about 7% sigma and 21% at three sigma, with up to 2% more where the corners' own shift adds to it. At the mid code the macro still starts, settles within 335 us and times READY at least 200 us after VREF at every skew and corner. Once trimmed, the dice of the (-13, +13) skew sit near the top of the code range, where the wake is slower (see Operation). The trim below removes this spread at 27 C.
 
 The mismatch figure of 30 samples a corner is the sign-off's. A run of 200 fixed-seed samples (seeds 1 to 200) at each corner, made with `make mismatch200` on the same circuit, gives the table below with the 95% band of each sample sigma, against the model's prediction from the kit's own mismatch form and VREF's sensitivities to each device.
 
@@ -153,9 +153,9 @@ The sweep is taken at 27 C and 1.55 V on two mismatch samples a corner (`trim_sw
 The target is 140.92 mV for every die, and the nominal step used below is 0.606 mV.
 
 1. Hold the die at 27 C with VDD at 1.55 V, whatever its process. Write 64 into the trim register's volatile override, raise EN, wait for READY and 1 ms more, and measure VREF with a meter of at least 10 GOhm input (or the chip's ADC through a buffer).
-2. Compute the code as 64 - round((VREF - 140.92 mV) / 0.606 mV), clamped to 0 to 127, and write it into the override.
-3. Measure VREF again, and step the code by one towards the target for as long as that lowers the error.
-4. Burn the final code once into the chip's non-volatile store, power the macro up from it (EN low, then high, and wait for READY), and measure VREF a last time to check it.
+2. Compute the code as 64 - round((VREF - 140.92 mV) / 0.606 mV), clamped to 0 to 127, write it into the override, and wait 1 ms.
+3. Measure VREF again, and step the code by one towards the target for as long as that lowers the error, waiting 1 ms after each write before measuring.
+4. Burn the final code once into the chip's non-volatile store, power the macro up from it (EN low, then high, and wait for READY and 1 ms more), and measure VREF a last time to check it.
 
 The search runs through the volatile override, so the one-time store is written once. The trim bench runs this procedure on each of 30 fixed-seed mismatch samples at each corner and at both skew cases, (dsvt, dlvt) = (+13, -13) and (-13, +13) mV, each die in one ngspice run so that it keeps its mismatch, with every measurement an operating point. It then reads the trimmed die from 0 to 70 C in steps of 5 C. The table gives, for each corner and skew case, the spread over the 30 dice.
 
